@@ -1,0 +1,43 @@
+# turnsense build and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := ota1 sc1 ota2 sc2 trim refdiv comp clkgen
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists cosim run test pytest signoff clean
+
+all: netlists cosim
+
+# main job: the calibrated modulator at typical
+run: all
+	signoff sim signoff/turnsense.toml loop --corner typical
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
+	@test -s $@
+
+cosim: build/cosim/search.vvp
+
+build/cosim/search.vvp: rtl/search.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s turnsense_search -o $@ $<
+
+clean:
+	rm -rf build spec

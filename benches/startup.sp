@@ -1,0 +1,31 @@
+* turnsense startup: supply ramp from zero, common mode of both integrators at the end of reset
+
+.include $ROOT/benches/models.spice
+.include $ROOT/spice/modulator.spice
+
+vsupply vdd 0 pwl(0 0 10u {vdd})
+xclock clk 0 bench_clock vhigh={vdd}
+xbias ibias vdd bench_bias
+xref vref 0 bench_reference
+vinp vinp 0 0
+vinn vinn 0 0
+
+* logic held in reset through kit buffers
+xb_reset int_reset_d vdd vdd 0 sg13g2_buf_2
+xb_short short_d vdd vdd 0 sg13g2_buf_2
+xb_enable dac_enable_d 0 vdd 0 sg13g2_buf_2
+xb_search search_d 0 vdd 0 sg13g2_buf_2
+xb_code code_d 0 vdd 0 sg13g2_buf_2
+
+xdut vdd 0 ibias vinp vinn vref clk y short_d int_reset_d dac_enable_d search_d
++ code_d code_d code_d code_d code_d code_d modulator
+
+.option method=gear reltol=1e-4
+.save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vref)
+.tran 5n 26.1u 0 25n uic
+
+* end of reset: 10 us ramp and the 32-cycle CMFB wait
+.meas tran cm1 find par('(v(xdut.v1p)+v(xdut.v1n))/2-v(vref)') at=26.0u
+.meas tran cm2 find par('(v(xdut.v2p)+v(xdut.v2n))/2-v(vref)') at=26.0u
+.meas tran cm_error_mv param='1000*max(abs(cm1),abs(cm2))'
+.end

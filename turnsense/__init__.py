@@ -1,0 +1,1 @@
+"""turnsense measurement code shared by the benches, the model and the tests."""

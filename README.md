@@ -1,0 +1,136 @@
+# turnsense
+
+turnsense is a current-sense front end for the core rails of a server processor. It digitizes the
+voltage across a 25 mOhm low-side shunt, at +-50 mV differential full scale, into a 2 MHz
+single-bit bitstream that firmware decimates to a 2 kHz band. The modulator is a fully
+differential, second-order, switched-capacitor delta-sigma loop on IHP SG13G2 (sg13_lv MOS, rppd,
+cap_cmim, 1.08 to 1.32 V, 0 to 105 C). At start-up it trims the input-referred offset of its first
+integrator with a 6-bit capacitor array, searched by successive approximation over 16-cycle
+ramps of the integrators with the input shorted. The trimmed offset is the headline figure.
+
+```
+ shunt - sense -+- vinp -+   sc1 + ota1          sc2 + ota2
+                +- vinn -+-> first ------ v1 --> second ------ v2 --> comp -- y --+--> search --> bitstream, ready
+                             integrator <-+      integrator <-+      (StrongARM,  |    logic      trim[5:0]
+               trim -- sum1 --^           |                   |       SR latch)   |      |
+                ^             |  Cd1 <----+-- vref, vss ------+--> Cd2 <--- y ----+      |
+  refdiv -- vcmi, vcmi2, trimh, triml                                                     |
+  clkgen -- ph1 ph1e ph2 ph2e strobe --> every block     short, int_reset, dac_enable, search, trim <-+
+```
+
+## Results
+
+All figures come from the schematics (kit devices with junction areas and cparasitic wire
+loads), run by `signoff sim` on this tree at the corners of the specification: typical (tt, 1.2 V,
+27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 105 C). None comes from the model or a
+layout yet. The run is named by its testbench; the loop testbench had not completed a run in time
+for this table, so its rows are measured by CI's `signoff run` and are not printed here.
+
+| Row | Limit | Typical | Slow | Fast | Testbench |
+|---|---|---|---|---|---|
+| Offset after calibration (offset_cal) | +-200 uV | not yet run to the end | | | loop |
+| Ones at +20 mV less the ideal loop (ones20) | +-3 | not yet run to the end | | | loop |
+| Ones at +40 mV less the ideal loop (ones40) | +-5 | not yet run to the end | | | loop |
+| First integrator headroom (int1_headroom) | 150 mV or more | not yet run to the end | | | loop |
+| Second integrator headroom (int2_headroom) | 150 mV or more | not yet run to the end | | | loop |
+| Power (power) | 600 uW or less | open: needs the logic's power from the flow | | | loop |
+| First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 80.9 dB | 78.7 dB | int1_ac |
+| First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 77.5 deg | 73.1 deg | 69.9 deg | int1_ac |
+| First integrator settling to 0.1% (int1_settle) | 200 ns or less | 87.2 ns | 73.1 ns | 81.8 ns | int1_step |
+| Second integrator phase margin, worse phase (int2_pm) | 55 deg or more | 72.2 deg | 62.9 deg | 66.7 deg | int2_ac |
+| Common-mode error after a supply ramp (startup) | 50 mV or less | 3.6 mV | 4.4 mV | 3.7 mV | startup |
+| Largest trim step (trim_step) | 250 uV or less | 249.3 uV | 248.9 uV | 249.5 uV | trim |
+| Trim span (trim_span) | 8 mV or more | 8.04 mV | 8.03 mV | 8.05 mV | trim |
+| Trim reach, the extreme level itself (datasheet) | | 7.84 mV | 7.83 mV | 7.85 mV | trim |
+
+The worse phase is ph1 for both integrators at every corner. The step is the largest of the
+carry steps computed from all six measured bit weights; the codes 31 and 63, measured directly,
+agree with the sum of the weights within 0.3 uV at typical. The rows of the model, the agreement,
+the logic and the flow are not built yet and stand in signoff/pending.
+
+At the crossings of the ranges, the same testbenches gave: slow process at 1.08 V and 105 C,
+int1_settle 102.5 ns, startup 4.1 mV, trim_step 249.1 uV, trim_span 8.04 mV, int1_pm 73.3 deg,
+int1_gain 78.3 dB, int2_pm 66.8 deg; fast process at 1.08 V and 0 C, int1_settle 74.5 ns,
+startup 2.4 mV, trim_step 249.8 uV, trim_span 8.05 mV, int1_pm 75.4 deg, int1_gain 80.6 dB,
+int2_pm 70.2 deg.
+
+CPU time of one run on this machine (ngspice, one thread): int1_ac and int2_ac under a minute,
+int1_step and startup about 8 minutes, trim about 10 minutes, and the loop testbench over
+70 minutes, far above the 12 minutes planned. The cell count (about 750 MOS with the logic's
+buffers and latches) and the number of edges per cycle set it; it is the first thing to cut.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V core supply and ground |
+| vinp, vinn | input | shunt voltage, +-50 mV differential, common mode -25 to +25 mV |
+| vref | input | 0.6 V reference; DAC levels, output common mode and the divider |
+| ibias | input | 10 uA bias current into the pin |
+| clk | input | 2 MHz clock, high half samples |
+| rst_n | input | asynchronous reset, active low; calibration starts when it rises |
+| cal_start | input | a rising edge repeats the calibration |
+| bitstream | output | one decision per clock cycle, a one meaning a positive residue |
+| ready | output | high once the loop is released after calibration |
+| trim[5:0] | output | the trim code found, for firmware to read |
+
+## How it works
+
+The loop is the double-integration modulator with delaying integrators, u1[n+1] = u1[n] + x[n] - y[n]
+and u2[n+1] = u2[n] + u1[n] - 2 y[n], with y = sign(u2). Both integrators sample in ph1 and
+integrate in ph2. The first integrator has Cs1 = 4 pF, Ci1 = 2 pF (a1 = 2) and a DAC cap
+Cd1 = Cs1/12 that moves between vref and vss, so the DAC level is 100 mV and the full scale is half
+of it. The second has a2 = 1/2 and Cd2 = Cs2/3. The comparator decides early in ph1 on v2, and the
+DAC caps sit on one rail in ph1 and on the other in ph2 as y selects.
+
+At reset the search logic shorts the input plates, holds the DAC still and resets both
+integrators. A reset takes Ci out of the loop in ph1 and charges it to vcmi - vref, while Cs1 is
+charged to the same; in ph2 both go back between output and summing node, and the OTA settles in
+unity gain at its own offset. The summing nodes stay at vcmi (0.3 V), where the PMOS input pair
+works at 1.08 V, slow, 0 C. After 32 cycles for the common-mode feedback, each of the six trim bits
+is tried, MSB first: one reset cycle, 16 integrations, and the comparator's decision on v2 in the
+cycle after. Over N cycles v2 holds a1 a2 Vos N(N-1)/2, so the comparator's own offset is divided by
+120. While the search runs, a half-step cell shifts the trim levels by half a step, so the search
+rounds. A verify ramp with the final code follows, and the loop is released with one more reset.
+The whole sequence takes 159 cycles (80 us).
+
+The trim array has binary-weighted cmim caps of a 7.6 fF unit on each summing node, switched like
+Cs1, whose plates move between trimh and triml (32 mV apart, from an rppd divider on vref) in
+opposite senses on the two sides. The levels are (2 code - 63) step / 2 with a step of about
+249 uV, so the search reaches offsets of +-7.84 mV and brings them within 200 uV.
+
+The logic's outputs reach the analog through kit buffers. Those that gate ph2 switches are
+latched open in ph1, so they never change while a top plate is on a summing node.
+
+## Running
+
+A fresh machine needs ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, the IHP SG13G2
+kit under PDK_ROOT, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`.
+signoff is a tool this project needs: it runs every testbench at each corner and holds each figure
+to the specification. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list (signoff/pending).
+
+The main job, the calibrated modulator at typical, printing the offset, the code and the ones
+counts:
+
+    make run
+
+The tests, pytest on the product code and then `signoff run` on each configuration in signoff/:
+
+    make test
+
+Each testbench can be run alone while designing, for example
+`signoff sim signoff/turnsense.toml trim --corner slow`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: ota1, sc1, ota2, sc2, trim, refdiv, comp, clkgen |
+| spice/ | the levels above: int1, int2, modulator, the top cell turnsense, and the co-simulated logic |
+| rtl/ | the search logic in SystemVerilog |
+| benches/ | ngspice testbenches and the bench models of clock, bias, reference and shunt |
+| turnsense/ | Python product code: the ideal loop, the ones counter and the loop testbench's post |
+| tests/ | pytest tests, with their inputs in tests/cases/ |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review table, design notes and attempt records |
