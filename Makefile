@@ -9,7 +9,7 @@ CELLS := ota1 sc1 ota2 sc2 trim refdiv comp clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists cosim run test pytest signoff clean
+.PHONY: all netlists cosim run test plots clean
 
 all: netlists cosim
 
@@ -23,6 +23,11 @@ test: all
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# datasheet plots from a loop testbench record (by default the one `make run` leaves)
+RECORD ?= build/signoff/turnsense.sim.loop/spec/loop/typical/loop_wave.txt
+plots:
+	$(PYTHON) doc/plots/make_plots.py $(RECORD) doc/plots
 
 netlists: $(NETLISTS)
 

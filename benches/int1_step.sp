@@ -12,7 +12,8 @@ xref vref 0 bench_reference
 * Reset for 33 cycles, then from cycle 33: x = +0.5 -0.5 alternating with y set against it, so
 * that cycles 34 to 38 each step v1 by a full 0.3 V (x - y = +-1.5 DAC levels).
 * The input changes in the middle of ph2, after it was sampled. y and int_reset change 20 ns
-* after the edge, early in ph1, where the comparator decides and the modulator's latches pass.
+* after the edge, early in ph1, where the comparator decides and the search logic, clocked by
+* ph1, changes its outputs.
 vinput vinp_src 0 pwl(0 50m 17375n 50m 17376n -50m 17875n -50m 17876n 50m
 + 18375n 50m 18376n -50m 18875n -50m 18876n 50m)
 rinput vinp_src vinp 2
@@ -86,5 +87,7 @@ end
 let step_mv = 1000*worst_step
 print settle_ns
 print step_mv
+* ngspice in batch mode runs the analysis once more after this block unless it quits here.
+quit
 .endc
 .end

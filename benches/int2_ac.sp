@@ -109,5 +109,7 @@ foreach phase 1 2
   meas ac dc_gain_db find adb at=1
   destroy all
 end
+* ngspice in batch mode runs the analysis once more after this block unless it quits here.
+quit
 .endc
 .end

@@ -19,9 +19,11 @@ xshunt vinp vinn top 0 bench_shunt
 xdut vdd 0 vinp vinn vref ibias clk rst_n cal_start bitstream ready
 + trim0 trim1 trim2 trim3 trim4 trim5 turnsense
 
-* trtol loosened from its default saves a third of the CPU time of this long run. Looser abstol
-* and chgtol stopped the run with a time step too small during the supply ramp at slow and fast.
-.option method=gear reltol=1e-4 trtol=30
+* rshunt adds 1 TOhm from each node to ground (under 0.1 uV on a held 4 pF plate in a phase); it
+* and reltol=1e-4 keep the supply ramp converging. At reltol=1e-3 the run stopped with a time step
+* too small at points that moved with every change of the deck, in the ramp at slow and in the
+* loop at typical and fast. Looser abstol and chgtol stopped the run in the same way.
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(clk) v(bitstream) v(ready) v(xdut.int_reset) v(vinp) v(vinn) v(vdd)
 + v(xdut.xmod.v1p) v(xdut.xmod.v1n) v(xdut.xmod.v2p) v(xdut.xmod.v2n)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsupply)
@@ -44,6 +46,8 @@ xdut vdd 0 vinp vinn vref ibias clk rst_n cal_start bitstream ready
 .meas tran analog_power_uw param='-1e6*vdd*supply_current'
 
 .control
+* XSPICE devices lower trtol to 1 for the whole circuit; xtrtol keeps the default of 7.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
@@ -61,6 +65,8 @@ let trim3 = v(trim3)
 let trim4 = v(trim4)
 let trim5 = v(trim5)
 wrdata loop_wave.txt clk bitstream ready int_reset vin v1 v2 trim0 trim1 trim2 trim3 trim4 trim5
+* ngspice in batch mode runs the analysis once more after this block unless it quits here.
+quit
 .endc
 
 .tran 10n 211u 0 25n uic

@@ -17,7 +17,7 @@ xb_enable dac_enable_d 0 vdd 0 sg13g2_buf_2
 xb_search search_d 0 vdd 0 sg13g2_buf_2
 xb_code code_d 0 vdd 0 sg13g2_buf_2
 
-xdut vdd 0 ibias vinp vinn vref clk y short_d int_reset_d dac_enable_d search_d
+xdut vdd 0 ibias vinp vinn vref clk ph1 y short_d int_reset_d dac_enable_d search_d
 + code_d code_d code_d code_d code_d code_d modulator
 
 .option method=gear reltol=1e-4

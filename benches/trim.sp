@@ -12,34 +12,35 @@ rknown vinp_src vinp 2
 vground vinn_src 0 0
 rground vinn_src vinn 2
 
-* Controls through kit buffers, changed 2 ns after the clock edge as the logic does.
+* Controls through kit buffers, changed 20 ns after the clock edge, early in ph1, where the logic
+* changes them on its ph1 clock.
 * 32 reset cycles, then fifteen measurements of two cycles each (reset, one integration):
 * code 0 four times while the reference taps settle from the long reset, code 0, code 0 at +4 mV,
 * codes 1 2 4 8 16 32 31 63, and code 0 again. Right after the long reset a reading is up to 10 uV
 * low, and it settles within a few measurements.
-vreset reset_src 0 pwl(0 {vdd} 16502n {vdd} 16502.2n 0 17002n 0 17002.2n {vdd} 17502n {vdd} 17502.2n 0
-+ 18002n 0 18002.2n {vdd} 18502n {vdd} 18502.2n 0 19002n 0 19002.2n {vdd}
-+ 19502n {vdd} 19502.2n 0 20002n 0 20002.2n {vdd} 20502n {vdd} 20502.2n 0
-+ 21002n 0 21002.2n {vdd} 21502n {vdd} 21502.2n 0 22002n 0 22002.2n {vdd}
-+ 22502n {vdd} 22502.2n 0 23002n 0 23002.2n {vdd} 23502n {vdd} 23502.2n 0
-+ 24002n 0 24002.2n {vdd} 24502n {vdd} 24502.2n 0 25002n 0 25002.2n {vdd}
-+ 25502n {vdd} 25502.2n 0 26002n 0 26002.2n {vdd} 26502n {vdd} 26502.2n 0
-+ 27002n 0 27002.2n {vdd} 27502n {vdd} 27502.2n 0 28002n 0 28002.2n {vdd}
-+ 28502n {vdd} 28502.2n 0 29002n 0 29002.2n {vdd} 29502n {vdd} 29502.2n 0
-+ 30002n 0 30002.2n {vdd} 30502n {vdd} 30502.2n 0 31002n 0 31002.2n {vdd})
-vshort short_src 0 pwl(0 {vdd} 21002n {vdd} 21002.2n 0 22002n 0 22002.2n {vdd})
-vcode0 code0_src 0 pwl(0 0 22002n 0 22002.2n {vdd} 23002n {vdd} 23002.2n 0 28002n 0 28002.2n {vdd}
-+ 30002n {vdd} 30002.2n 0)
-vcode1 code1_src 0 pwl(0 0 23002n 0 23002.2n {vdd} 24002n {vdd} 24002.2n 0 28002n 0 28002.2n {vdd}
-+ 30002n {vdd} 30002.2n 0)
-vcode2 code2_src 0 pwl(0 0 24002n 0 24002.2n {vdd} 25002n {vdd} 25002.2n 0 28002n 0 28002.2n {vdd}
-+ 30002n {vdd} 30002.2n 0)
-vcode3 code3_src 0 pwl(0 0 25002n 0 25002.2n {vdd} 26002n {vdd} 26002.2n 0 28002n 0 28002.2n {vdd}
-+ 30002n {vdd} 30002.2n 0)
-vcode4 code4_src 0 pwl(0 0 26002n 0 26002.2n {vdd} 27002n {vdd} 27002.2n 0 28002n 0 28002.2n {vdd}
-+ 30002n {vdd} 30002.2n 0)
-vcode5 code5_src 0 pwl(0 0 27002n 0 27002.2n {vdd} 28002n {vdd} 28002.2n 0 29002n 0 29002.2n {vdd}
-+ 30002n {vdd} 30002.2n 0)
+vreset reset_src 0 pwl(0 {vdd} 16520n {vdd} 16520.2n 0 17020n 0 17020.2n {vdd} 17520n {vdd} 17520.2n 0
++ 18020n 0 18020.2n {vdd} 18520n {vdd} 18520.2n 0 19020n 0 19020.2n {vdd}
++ 19520n {vdd} 19520.2n 0 20020n 0 20020.2n {vdd} 20520n {vdd} 20520.2n 0
++ 21020n 0 21020.2n {vdd} 21520n {vdd} 21520.2n 0 22020n 0 22020.2n {vdd}
++ 22520n {vdd} 22520.2n 0 23020n 0 23020.2n {vdd} 23520n {vdd} 23520.2n 0
++ 24020n 0 24020.2n {vdd} 24520n {vdd} 24520.2n 0 25020n 0 25020.2n {vdd}
++ 25520n {vdd} 25520.2n 0 26020n 0 26020.2n {vdd} 26520n {vdd} 26520.2n 0
++ 27020n 0 27020.2n {vdd} 27520n {vdd} 27520.2n 0 28020n 0 28020.2n {vdd}
++ 28520n {vdd} 28520.2n 0 29020n 0 29020.2n {vdd} 29520n {vdd} 29520.2n 0
++ 30020n 0 30020.2n {vdd} 30520n {vdd} 30520.2n 0 31020n 0 31020.2n {vdd})
+vshort short_src 0 pwl(0 {vdd} 21020n {vdd} 21020.2n 0 22020n 0 22020.2n {vdd})
+vcode0 code0_src 0 pwl(0 0 22020n 0 22020.2n {vdd} 23020n {vdd} 23020.2n 0 28020n 0 28020.2n {vdd}
++ 30020n {vdd} 30020.2n 0)
+vcode1 code1_src 0 pwl(0 0 23020n 0 23020.2n {vdd} 24020n {vdd} 24020.2n 0 28020n 0 28020.2n {vdd}
++ 30020n {vdd} 30020.2n 0)
+vcode2 code2_src 0 pwl(0 0 24020n 0 24020.2n {vdd} 25020n {vdd} 25020.2n 0 28020n 0 28020.2n {vdd}
++ 30020n {vdd} 30020.2n 0)
+vcode3 code3_src 0 pwl(0 0 25020n 0 25020.2n {vdd} 26020n {vdd} 26020.2n 0 28020n 0 28020.2n {vdd}
++ 30020n {vdd} 30020.2n 0)
+vcode4 code4_src 0 pwl(0 0 26020n 0 26020.2n {vdd} 27020n {vdd} 27020.2n 0 28020n 0 28020.2n {vdd}
++ 30020n {vdd} 30020.2n 0)
+vcode5 code5_src 0 pwl(0 0 27020n 0 27020.2n {vdd} 28020n {vdd} 28020.2n 0 29020n 0 29020.2n {vdd}
++ 30020n {vdd} 30020.2n 0)
 
 xb_reset int_reset reset_src vdd 0 sg13g2_buf_2
 xb_short short short_src vdd 0 sg13g2_buf_2
@@ -52,7 +53,7 @@ xb_code3 code3 code3_src vdd 0 sg13g2_buf_2
 xb_code4 code4 code4_src vdd 0 sg13g2_buf_2
 xb_code5 code5 code5_src vdd 0 sg13g2_buf_2
 
-xdut vdd 0 ibias vinp vinn vref clk y short int_reset dac_enable search
+xdut vdd 0 ibias vinp vinn vref clk ph1 y short int_reset dac_enable search
 + code0 code1 code2 code3 code4 code5 modulator
 
 .option method=gear reltol=1e-4

@@ -1,10 +1,13 @@
-`timescale 1ns/1ps
+// A whole-nanosecond precision: under d_cosim, Icarus reports a time reversal whenever ngspice
+// steps back by more than one tick after a rejected time step, and the logic has no delays of its own.
+`timescale 1ns/1ns
 
 // Start-up offset trim and loop release of the turnsense modulator.
 // After reset, or a rising edge of cal_start, we hold both integrators in reset with the input shorted
 // for 32 cycles, then decide the six trim bits MSB first, each from the comparator's sign after an
 // 18-cycle ramp. One more ramp with the final code serves as the verify ramp, and after a last reset
 // cycle with the DAC enabled the modulator runs and its decisions leave on bitstream.
+// In the modulator, clk is ph1 of the clock generator, so every output changes early in ph1.
 module turnsense_search (
     input  logic       clk,
     input  logic       rst_n,
@@ -47,8 +50,8 @@ module turnsense_search (
     else start_sync <= {start_sync[1:0], cal_start};
 
   // Comparator capture
-  // comp is taken on the falling edge, because the comparator decides early in the high half of clk
-  // and its latch holds that result until the next decision.
+  // comp is taken on the falling edge, because the comparator decides early in ph1 (the high half of
+  // clk) and its latch holds that result until the next decision.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       decision  <= 1'b0;

@@ -4,7 +4,10 @@
 + dac_enable ready bitstream
 
 * Inputs
-ainputs [%vd(clk vss) %vd(rst_n vss) %vd(cal_start vss) %vd(comp vss)] [dclk drst_n dcal_start dcomp] search_in
+* The comparator's output y is slow, with the DAC gates on it. A kit buffer stands for the logic's
+* input cell and gives the bridge a sharp edge.
+xbcomp bcomp comp vdd vss sg13g2_buf_1
+ainputs [%vd(clk vss) %vd(rst_n vss) %vd(cal_start vss) %vd(bcomp vss)] [dclk drst_n dcal_start dcomp] search_in
 
 * Logic
 * d_cosim takes the module's inputs and outputs each in declaration order, a vector MSB first.

@@ -99,8 +99,9 @@ Cs1, whose plates move between trimh and triml (32 mV apart, from an rppd divide
 opposite senses on the two sides. The levels are (2 code - 63) step / 2 with a step of about
 249 uV, so the search reaches offsets of +-7.84 mV and brings them within 200 uV.
 
-The logic's outputs reach the analog through kit buffers. Those that gate ph2 switches are
-latched open in ph1, so they never change while a top plate is on a summing node.
+The logic's outputs reach the analog through kit buffers. The logic is clocked by ph1 from the
+clock generator, so its outputs change early in ph1 and never while a top plate is on a summing
+node.
 
 ## Running
 
