@@ -109,6 +109,8 @@ foreach phase 1 2
   meas ac dc_gain_db find adb at=1
   destroy all
 end
+* The CPU time of the run, which ngspice logs by itself only when it ends the batch run.
+rusage all
 * ngspice in batch mode runs the analysis once more after this block unless it quits here.
 quit
 .endc

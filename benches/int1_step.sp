@@ -87,6 +87,8 @@ end
 let step_mv = 1000*worst_step
 print settle_ns
 print step_mv
+* The CPU time of the run, which ngspice logs by itself only when it ends the batch run.
+rusage all
 * ngspice in batch mode runs the analysis once more after this block unless it quits here.
 quit
 .endc

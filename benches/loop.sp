@@ -65,6 +65,8 @@ let trim3 = v(trim3)
 let trim4 = v(trim4)
 let trim5 = v(trim5)
 wrdata loop_wave.txt clk bitstream ready int_reset vin v1 v2 trim0 trim1 trim2 trim3 trim4 trim5
+* The CPU time of the run, which ngspice logs by itself only when it ends the batch run.
+rusage all
 * ngspice in batch mode runs the analysis once more after this block unless it quits here.
 quit
 .endc

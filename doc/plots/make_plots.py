@@ -30,7 +30,7 @@ def code_of(wave):
 
 def calibration_plot(wave, sequence, title, path):
     time_us = wave.time * 1e6
-    end = wave.time < wave.time[sequence.clock.rise[sequence.loop_start]] + 2e-6
+    end = wave.time < sequence.clock.rise[sequence.loop_start] + 2e-6
     fig, top = plt.subplots(figsize=(7, 3.6), dpi=90)
     top.plot(time_us[end], wave["v1"][end] * 1e3, lw=0.8, color="tab:blue")
     top.set_xlabel("time (us)")
@@ -39,7 +39,7 @@ def calibration_plot(wave, sequence, title, path):
     right.step(time_us[end], code_of(wave)[end], where="post", color="tab:red", lw=1.2)
     right.set_ylabel("trim code", color="tab:red")
     right.set_ylim(-2, 66)
-    top.set_title(title, fontsize=10)
+    top.set_title(title, fontsize=9)
     top.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path)
@@ -50,8 +50,8 @@ def loop_plot(wave, sequence, title, path):
     x, bits = loop_samples(sequence, 2 * WINDOW)
     cycles = np.arange(len(bits))
     fig, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.6), dpi=90, sharex=True)
-    start = wave.time[sequence.clock.rise[sequence.loop_start]]
-    stop = wave.time[sequence.clock.rise[sequence.loop_start + 2 * WINDOW]]
+    start = sequence.clock.rise[sequence.loop_start]
+    stop = sequence.clock.rise[sequence.loop_start + 2 * WINDOW]
     span = (wave.time >= start) & (wave.time <= stop)
     cycle_axis = (wave.time[span] - start) / sequence.clock.period
     upper.plot(cycle_axis, wave["v1"][span], lw=0.6, label="v1")
@@ -59,7 +59,7 @@ def loop_plot(wave, sequence, title, path):
     upper.set_ylabel("differential (V)")
     upper.legend(loc="upper right", fontsize=8)
     upper.grid(alpha=0.3)
-    upper.set_title(title, fontsize=10)
+    upper.set_title(title, fontsize=9)
     running = np.convolve(bits, np.ones(16) / 16, mode="full")[: len(bits)]
     lower.step(cycles, running, where="post", lw=1, label="ones in the last 16 cycles / 16")
     lower.plot(cycles, (x + 1) / 2, lw=1, label="(x + 1) / 2, x = vin / 100 mV")
@@ -83,8 +83,8 @@ def main():
     sequence = Sequence(wave, Clock(wave))
     folder = Path(args.folder)
     source = f"loop testbench, schematic, {args.corner}"
-    calibration_plot(wave, sequence, f"Start-up calibration ({source})", folder / "calibration.png")
-    loop_plot(wave, sequence, f"+20 mV then +40 mV through the shunt ({source})", folder / "loop.png")
+    calibration_plot(wave, sequence, f"Start-up calibration\n({source})", folder / "calibration.png")
+    loop_plot(wave, sequence, f"+20 mV then +40 mV through the shunt\n({source})", folder / "loop.png")
     return 0
 
 

@@ -21,43 +21,65 @@ ramps of the integrators with the input shorted. The trimmed offset is the headl
 ## Results
 
 All figures come from the schematics (kit devices with junction areas and cparasitic wire
-loads), run by `signoff sim` on this tree at the corners of the specification: typical (tt, 1.2 V,
-27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 105 C). None comes from the model or a
-layout yet. The run is named by its testbench; the loop testbench had not completed a run in time
-for this table, so its rows are measured by CI's `signoff run` and are not printed here.
+loads), simulated at the corners of the specification: typical (tt, 1.2 V, 27 C), slow (ss, wcs,
+1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 105 C). None comes from the model or a layout yet. Unless
+a row says otherwise, the run is `signoff run signoff/turnsense.toml` through `.ci/run` on a clean
+clone of commit 7d5c457, named by its testbench.
 
 | Row | Limit | Typical | Slow | Fast | Testbench |
 |---|---|---|---|---|---|
-| Offset after calibration (offset_cal) | +-200 uV | not yet run to the end | | | loop |
-| Ones at +20 mV less the ideal loop (ones20) | +-3 | not yet run to the end | | | loop |
-| Ones at +40 mV less the ideal loop (ones40) | +-5 | not yet run to the end | | | loop |
-| First integrator headroom (int1_headroom) | 150 mV or more | not yet run to the end | | | loop |
-| Second integrator headroom (int2_headroom) | 150 mV or more | not yet run to the end | | | loop |
-| Power (power) | 600 uW or less | open: needs the logic's power from the flow | | | loop |
+| Offset after calibration (offset_cal) | +-200 uV | stopped, no figure | 120.7 uV | 119.0 uV | loop |
+| Ones at +20 mV less the ideal loop (ones20) | +-3 | stopped, no figure | (+1, typical only) | (0, typical only) | loop |
+| Ones at +40 mV less the ideal loop (ones40) | +-5 | stopped, no figure | -1 | 0 | loop |
+| First integrator headroom (int1_headroom) | 150 mV or more | stopped, no figure | 265.5 mV | 341.2 mV | loop |
+| Second integrator headroom (int2_headroom) | 150 mV or more | stopped, no figure | 148.9 mV, unmet | 149.3 mV, unmet | loop |
+| Power (power) | 600 uW or less | stopped, no figure; also needs the logic's power from the flow | (326 uW analog, typical only) | (434 uW analog, typical only) | loop |
 | First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 80.9 dB | 78.7 dB | int1_ac |
 | First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 77.5 deg | 73.1 deg | 69.9 deg | int1_ac |
 | First integrator settling to 0.1% (int1_settle) | 200 ns or less | 87.2 ns | 73.1 ns | 81.8 ns | int1_step |
 | Second integrator phase margin, worse phase (int2_pm) | 55 deg or more | 72.2 deg | 62.9 deg | 66.7 deg | int2_ac |
-| Common-mode error after a supply ramp (startup) | 50 mV or less | 3.6 mV | 4.4 mV | 3.7 mV | startup |
-| Largest trim step (trim_step) | 250 uV or less | 249.3 uV | 248.9 uV | 249.5 uV | trim |
+| Common-mode error after a supply ramp (startup) | 50 mV or less | 3.7 mV | 4.4 mV | 3.7 mV | startup |
+| Largest trim step (trim_step) | 250 uV or less | 249.2 uV | 248.9 uV | 249.5 uV | trim |
 | Trim span (trim_span) | 8 mV or more | 8.04 mV | 8.03 mV | 8.05 mV | trim |
 | Trim reach, the extreme level itself (datasheet) | | 7.84 mV | 7.83 mV | 7.85 mV | trim |
 
-The worse phase is ph1 for both integrators at every corner. The step is the largest of the
-carry steps computed from all six measured bit weights; the codes 31 and 63, measured directly,
-agree with the sum of the weights within 0.3 uV at typical. The rows of the model, the agreement,
-the logic and the flow are not built yet and stand in signoff/pending.
+In the CI run the loop testbench stopped at typical at 104.0 us of 211 us, 42 cycles into the
+loop, with ngspice's "time step too small", so none of its rows has a figure at typical. This is
+the open fault of this release (design note "loop: the run stops with a time step too small"),
+and every row of the loop testbench stands in signoff/pending. At slow and fast the testbench ran
+to its end: both found code 32, and the ones counts (77 and 89 at slow, 77 and 89 at fast) are
+within one of the ideal loop's. The second integrator's headroom misses its limit by about 1 mV
+at slow and fast: its outputs sit about 0.1 V above vref in common mode. The power row also needs
+the logic's power from the flow; the analog supply power over the +20 mV run, with the logic's
+output buffers, was 326 uW at slow and 434 uW at fast.
 
-At the crossings of the ranges, the same testbenches gave: slow process at 1.08 V and 105 C,
+The plots below come from a by-hand run of the loop testbench at slow, before its final options
+(reltol=1e-3 instead of 1e-4, trtol 1 instead of 7, no buffer on the comparator's input to the
+logic); it found the same code and ones counts as the CI run at slow. They are drawn by
+doc/plots/make_plots.py (`make plots`).
+
+![Start-up calibration: v1 and the trim code](doc/plots/calibration.png)
+
+![The loop at +20 mV and +40 mV: v1, v2 and the ones density](doc/plots/loop.png)
+
+The worse phase is ph1 for both integrators at every corner. The trim step is the largest of the
+carry steps computed from all six measured bit weights; the codes 31 and 63, measured directly,
+agree with the sum of the weights within 2 uV at every corner. The rows of the model, the
+agreement, the logic and the flow are not built yet and stand in signoff/pending.
+
+At the crossings of the ranges, the short testbenches gave (before the logic moved to ph1, which
+the int1_ac, int2_ac and int1_step testbenches do not contain): slow process at 1.08 V and 105 C,
 int1_settle 102.5 ns, startup 4.1 mV, trim_step 249.1 uV, trim_span 8.04 mV, int1_pm 73.3 deg,
 int1_gain 78.3 dB, int2_pm 66.8 deg; fast process at 1.08 V and 0 C, int1_settle 74.5 ns,
 startup 2.4 mV, trim_step 249.8 uV, trim_span 8.05 mV, int1_pm 75.4 deg, int1_gain 80.6 dB,
 int2_pm 70.2 deg.
 
-CPU time of one run on this machine (ngspice, one thread): int1_ac and int2_ac under a minute,
-int1_step and startup about 8 minutes, trim about 10 minutes, and the loop testbench over
-70 minutes, far above the 12 minutes planned. The cell count (about 750 MOS with the logic's
-buffers and latches) and the number of edges per cycle set it; it is the first thing to cut.
+CPU time of one run in the CI run above (ngspice, one thread, seven runs side by side on eight
+cores): int1_ac and int2_ac about 10 s, int1_step about 6.5 minutes, startup about 6 minutes,
+trim about 9 minutes, and the loop testbench 58 minutes at slow and at fast, and 30 minutes at
+typical up to where it stopped. The plan allows 12 minutes for the loop testbench; the design
+note "loop: the testbench ran eight times over its CPU time" has what was cut and what is left.
+The whole CI run took 61 minutes.
 
 ## Ports
 
@@ -134,4 +156,4 @@ Each testbench can be run alone while designing, for example
 | turnsense/ | Python product code: the ideal loop, the ones counter and the loop testbench's post |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table, design notes and attempt records |
+| doc/ | the design review table, design notes, and the datasheet plots with the script that draws them (`make plots`) |

@@ -1,24 +1,32 @@
-# loop: time step too small at reltol=1e-3
+# loop: the run stops with a time step too small
 
 ## Symptom
-With reltol=1e-3 the loop testbench stopped with "Timestep too small ... cause unrecorded": at
-slow at 0.46 us or 0.92 us of the supply ramp, at typical at 41.5, 97.5 or 159.5 us and at fast
-at 116.5 us, depending on the run. The place moved with every change of the deck, even with the
-set of saved vectors and the print step, while nothing in the circuit was near a decision.
+The loop testbench stops with "Timestep too small ... cause unrecorded" at points that move with
+every change of the deck. At reltol=1e-3: at slow at 0.46 us or 0.92 us of the supply ramp, at
+typical at 41.5, 97.5 or 159.5 us, at fast at 116.5 us, and some runs at slow and fast went to the
+end. At reltol=1e-4, in the CI run of commit 7d5c457, typical stopped at 104.0 us, 42 cycles into
+the loop. In the loop the stops fall at three places of the clock cycle: about 8 ns after the
+rising clock edge (ph2 ends), about 22 ns after it (the comparator decides and y moves the DAC
+switches) and about 19 ns after the falling edge (ph2 begins, and the logic's bitstream changes).
 
 ## Cause
-Not found to the end. The stops did not follow the logic: a run with the co-simulation replaced by
-fixed levels passed the ramp point, but so did a run with only the clock bridge's thresholds
-changed, and that same run stopped earlier once its saved vectors were changed. At 0.46 us every
-bridge input sat far from its threshold (supply 0.50 V, ph1 0.23 V, comparator buffer 0.28 V). A
-loose Newton tolerance that lets the sampled nodes of a switched-capacitor circuit land a little
-differently from step to step fits what was seen; the short testbenches, at reltol=1e-4, never
-stopped in this way.
+Not found yet. What was seen:
 
-Two changes on the way did not help: a 30 ns delay in d_cosim, so that no output comes back
-from the past, and a kit buffer between the comparator and its bridge. The buffer stays, as the
-logic's input cell on the comparator's slow output.
+- At the stop at 0.46 us of the ramp every bridge input sat far from its threshold (supply
+  0.50 V, ph1 0.23 V, comparator buffer 0.28 V), so an input hovering at a bridge threshold does
+  not explain that one.
+- A run with the co-simulation replaced by fixed levels passed the ramp point where its twin
+  stopped, but so did a run with only the clock bridge's thresholds changed, and that run stopped
+  earlier again once its saved vectors and print step were changed.
+- A 30 ns delay in d_cosim, so that no logic output comes back from the past, did not help, nor
+  did a kit buffer between the comparator and its bridge (it stays, as the logic's input cell on
+  the comparator's slow output).
+- The short testbenches, which run the same blocks at reltol=1e-4 without the co-simulation,
+  never stopped in this way; the trim testbench runs the whole modulator for 31.5 us.
 
-## Fix
-The loop testbench runs at reltol=1e-4 with rshunt=1e12, like the short testbenches, and pays
-for it with xtrtol=7 (see the note on its CPU time).
+## Status
+Open. The loop testbench runs at reltol=1e-4 with rshunt=1e12. A by-hand copy of the CI deck at
+typical with itl4=100 stopped at the same 104.022 us, so more Newton iterations do not help. Runs
+with the logic at a 1 ps time precision (where d_cosim's outputs are not a whole nanosecond late,
+but Icarus reports a time reversal when ngspice steps back more than 1 ps) are the next trial. Every row of the loop testbench stays in
+signoff/pending until the testbench runs to its end at every corner.
