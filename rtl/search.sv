@@ -1,5 +1,5 @@
-// A whole-nanosecond precision: under d_cosim, Icarus reports a time reversal whenever ngspice
-// steps back by more than one tick after a rejected time step, and the logic has no delays of its own.
+// Whole-nanosecond precision: under d_cosim, Icarus reports a time reversal whenever ngspice
+// steps back by more than one tick, and the logic has no delays of its own.
 `timescale 1ns/1ns
 
 // Start-up offset trim and loop release of the turnsense modulator.

@@ -9,9 +9,9 @@
 xclk vdd vss clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb strobe clkgen
 xdiv vref vss vcmi vcmi2 trimh triml refdiv
 
-* The search logic is clocked by ph1 (port ph1), so every control it drives changes early in ph1,
-* when ph2 and ph2e are off and the top plates sit on vcmi. Clocked by clk, the
-* controls changed a few ns before ph2 ended and moved plates that were still on the summing nodes.
+* The search logic runs on ph1 (port ph1), so its controls change early in ph1, when the top
+* plates sit on vcmi. Clocked by clk, they changed a few ns before ph2 ended and moved plates that
+* were still on the summing nodes.
 
 xint1 vdd vss ibias ibias2 vinp vinn vref vcmi trimh triml v1p v1n
 + ph1 ph1b ph1e ph2 ph2b ph2e y short int_reset dac_enable search
