@@ -45,8 +45,10 @@ clone of commit 7d5c457, named by its testbench.
 
 In the CI run the loop testbench stopped at typical at 104.0 us of 211 us, 42 cycles into the
 loop, with ngspice's "time step too small", so none of its rows has a figure at typical. This is
-the open fault of this release (design note "loop: the run stops with a time step too small"),
-and every row of the loop testbench stands in signoff/pending. At slow and fast the testbench ran
+the open fault of this release, and every row of the loop testbench stands in signoff/pending.
+A by-hand run of the same deck at typical with the logic at a 1 ps time precision ran to its end
+(ones20 +1, offset 120.1 uV, int2_headroom 144.6 mV); the design note "loop: the run stops with
+a time step too small" has the likely cause. At slow and fast the testbench ran
 to its end: both found code 32, and the ones counts (77 and 89 at slow, 77 and 89 at fast) are
 within one of the ideal loop's. The second integrator's headroom misses its limit by about 1 mV
 at slow and fast: its outputs sit about 0.1 V above vref in common mode. The power row also needs

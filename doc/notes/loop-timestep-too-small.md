@@ -25,8 +25,13 @@ Not found yet. What was seen:
   never stopped in this way; the trim testbench runs the whole modulator for 31.5 us.
 
 ## Status
-Open. The loop testbench runs at reltol=1e-4 with rshunt=1e12. A by-hand copy of the CI deck at
-typical with itl4=100 stopped at the same 104.022 us, so more Newton iterations do not help. Runs
-with the logic at a 1 ps time precision (where d_cosim's outputs are not a whole nanosecond late,
-but Icarus reports a time reversal when ngspice steps back more than 1 ps) are the next trial. Every row of the loop testbench stays in
-signoff/pending until the testbench runs to its end at every corner.
+Open, with a likely cause. A by-hand copy of the CI deck at typical with itl4=100 stopped at the
+same 104.022 us, so more Newton iterations do not help. The same copy with the logic compiled at
+`timescale 1ns/1ps` instead of 1ns/1ns ran to its end in 64 minutes with no time reversal
+reported: code 32, offset_uv 120.1, ones20_error +1, ones40_error -1, int1_headroom_mv 343,
+int2_headroom_mv 144.6, analog_power_uw 378. With whole-nanosecond ticks Icarus answers up to a
+tick late, d_cosim then cuts ngspice's step back to an output time that may lie before the last
+accepted point, and that is the likely cause. The whole-nanosecond precision was chosen this
+release to silence the time reversals seen at 1 ps; whether those come back at slow and fast at
+reltol=1e-4 is the next run. Until the loop testbench runs to its end at every corner in CI,
+every row of it stays in signoff/pending.
