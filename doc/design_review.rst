@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work, by readings that each worked concrete cases through
 it. Each serious fault below was mended in the plan and is covered by a test or run of the project.
-A second review of the plan added the cases Q1 and Q2.
+A second review of the plan added the cases Q1 and Q2. The first whole circuit was then reviewed on
+its landing (C1 to C6), and the plan revised after it was read once more for faults between its
+parts (D1 to D5).
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +87,80 @@ A second review of the plan added the cases Q1 and Q2.
      - The first integrator gets its own analog configuration with layout, DRC, LVS and the
        extracted testbenches once it is drawn, and the planted layout fault goes there.
      - not built yet: the layout and that configuration are listed as pending.
+   * - C1
+     - The loop testbench costs about five times its CPU budget: 58 CPU-minutes a corner in CI,
+       2830 Newton iterations and 207 rejected time points a cycle over about 570 MOS.
+     - serious
+     - The budget is set in device evaluations (iterations times MOS), 1.5e8 for the loop
+       testbench, and the rejected steps are to be found and mended in the circuit.
+     - not built yet: the loop testbench prints ngspice's counts (rusage), but the MOS count, the
+       device evaluations and the rows that hold them are listed as pending.
+   * - C2
+     - The loop testbench stops at typical with a time step too small, 42 cycles into the loop, so
+       no loop row has a figure there.
+     - serious
+     - The search logic runs at a 1 ps time precision, so d_cosim no longer cuts ngspice's step
+       back to an output time before the last accepted point.
+     - loop testbench, which must run to its end at every corner in CI with no co-simulation error
+       (any ngspice error voids the run).
+   * - C3
+     - The second integrator's outputs sit about 0.1 V above vref in the loop, so its headroom
+       misses the specification's 150 mV at every corner.
+     - serious
+     - Not mended yet: the second integrator's common-mode loop, and its swing against the plan's
+       0.35 V.
+     - loop testbench (int2_headroom_mv at every corner), listed as unmet in the pending list.
+   * - C4
+     - int1_step, startup and trim cost 6 to 9 CPU-minutes each, and every crossing and planted
+       fault aimed at them costs as much again at three corners.
+     - moderate
+     - 1.5e7 device evaluations or fewer for each short testbench.
+     - not built yet (listed as pending).
+   * - C5
+     - Without mismatch every corner finds code 32, so the search has never met a real offset on
+       transistors.
+     - moderate
+     - A self-checking testbench of the logic over the whole trim range, and a calibration on
+       transistors of three mismatch samples against the model's codes.
+     - not built yet: the logic testbench and the model are listed as pending.
+   * - C6
+     - The largest trim step has 0.5 to 1.2 uV of margin, and a bit drawn as one instance with m
+       shares one mismatch draw, which overstates its spread about sixfold.
+     - moderate
+     - Trim bits built from separate unit instances; the spread of the largest step and of the
+       extreme levels over the mismatch samples goes in the datasheet.
+     - not built yet: the model testbench's 40 samples at slow are listed as pending.
+   * - D1
+     - The model's inputs (both integrators' DC gain, OTA1's step response and noise, both DAC
+       levels) belonged to neither the mismatch work nor the model work.
+     - serious
+     - The model testbench's block runs list every input of the model.
+     - model testbench, not built yet (listed as pending).
+   * - D2
+     - A seed is not a sample across separate decks, because the kit draws mismatch in netlist
+       order, so a model fed from separate block decks would not describe the part calibrated.
+     - serious
+     - All block runs of one sample share one ngspice session on one netlist, switched by
+       alterparam and reset.
+     - model testbench, not built yet (listed as pending).
+   * - D3
+     - The power row had no source for the logic's power.
+     - serious
+     - The build runs the flow once, and the loop testbench adds the logic's power from its report
+       and fails where the report is missing.
+     - loop testbench (power_uw), once the flow exists; the power row is listed as pending.
+   * - D4
+     - The CPU budget left out the calibration comparison, the reruns of the planted faults and
+       the CMFB settling of each block-run session.
+     - serious
+     - The budget is recounted at about 140 CPU-minutes, and each block-run session settles the
+       CMFB once from initial conditions.
+     - not built yet: the counts of every testbench, with the rows that hold them, are listed as
+       pending.
+   * - D5
+     - The crossings left out fast process at 1.08 V and 105 C, the one the specification names
+       that is not a corner.
+     - serious
+     - That crossing is run beside the others and the passives against the transistors.
+     - a run of each block's shortest testbench at the crossings, not made yet for this release
+       (listed as pending).

@@ -1,6 +1,6 @@
-// Whole-nanosecond precision: under d_cosim, Icarus reports a time reversal whenever ngspice
-// steps back by more than one tick, and the logic has no delays of its own.
-`timescale 1ns/1ns
+// Picosecond precision: with whole-nanosecond ticks the outputs snap to a tick that can lie
+// before ngspice's last accepted point, and the loop testbench stopped with a time step too small.
+`timescale 1ns/1ps
 
 // Start-up offset trim and loop release of the turnsense modulator.
 // After reset, or a rising edge of cal_start, we hold both integrators in reset with the input shorted

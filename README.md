@@ -24,16 +24,17 @@ All figures come from the schematics (kit devices with junction areas and cparas
 loads), simulated at the corners of the specification: typical (tt, 1.2 V, 27 C), slow (ss, wcs,
 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 105 C). None comes from the model or a layout yet. Unless
 a row says otherwise, the run is `signoff run signoff/turnsense.toml` through `.ci/run` on a clean
-clone of commit 7d5c457, named by its testbench.
+clone of commit a547111, with an empty HOME, named by its testbench. That run ended SIGNOFF OPEN:
+every row that failed is on the pending list (signoff/pending).
 
 | Row | Limit | Typical | Slow | Fast | Testbench |
 |---|---|---|---|---|---|
-| Offset after calibration (offset_cal) | +-200 uV | stopped, no figure | 120.7 uV | 119.0 uV | loop |
-| Ones at +20 mV less the ideal loop (ones20) | +-3 | stopped, no figure | (+1, typical only) | (0, typical only) | loop |
-| Ones at +40 mV less the ideal loop (ones40) | +-5 | stopped, no figure | -1 | 0 | loop |
-| First integrator headroom (int1_headroom) | 150 mV or more | stopped, no figure | 265.5 mV | 341.2 mV | loop |
-| Second integrator headroom (int2_headroom) | 150 mV or more | stopped, no figure | 148.9 mV, unmet | 149.3 mV, unmet | loop |
-| Power (power) | 600 uW or less | stopped, no figure; also needs the logic's power from the flow | (326 uW analog, typical only) | (434 uW analog, typical only) | loop |
+| Offset after calibration (offset_cal) | +-200 uV | 120.1 uV | 120.7 uV | 119.0 uV | loop |
+| Ones at +20 mV less the ideal loop (ones20) | +-3 | +1 | (+1, typical only) | (0, typical only) | loop |
+| Ones at +40 mV less the ideal loop (ones40) | +-5 | -1 | -1 | 0 | loop |
+| First integrator headroom (int1_headroom) | 150 mV or more | 343.3 mV | 233.4 mV | 341.1 mV | loop |
+| Second integrator headroom (int2_headroom) | 150 mV or more | 144.6 mV, unmet | 111.1 mV, unmet | 145.3 mV, unmet | loop |
+| Power (power) | 600 uW or less | not met yet: needs the logic's power from the flow (378 uW analog) | (326 uW analog, typical only) | (434 uW analog, typical only) | loop |
 | First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 80.9 dB | 78.7 dB | int1_ac |
 | First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 77.5 deg | 73.1 deg | 69.9 deg | int1_ac |
 | First integrator settling to 0.1% (int1_settle) | 200 ns or less | 87.2 ns | 73.1 ns | 81.8 ns | int1_step |
@@ -43,22 +44,21 @@ clone of commit 7d5c457, named by its testbench.
 | Trim span (trim_span) | 8 mV or more | 8.04 mV | 8.03 mV | 8.05 mV | trim |
 | Trim reach, the extreme level itself (datasheet) | | 7.84 mV | 7.83 mV | 7.85 mV | trim |
 
-In the CI run the loop testbench stopped at typical at 104.0 us of 211 us, 42 cycles into the
-loop, with ngspice's "time step too small", so none of its rows has a figure at typical. This is
-the open fault of this release, and every row of the loop testbench stands in signoff/pending.
-A by-hand run of the same deck at typical with the logic at a 1 ps time precision ran to its end
-(ones20 +1, offset 120.1 uV, int2_headroom 144.6 mV); the design note "loop: the run stops with
-a time step too small" has the likely cause. At slow and fast the testbench ran
-to its end: both found code 32, and the ones counts (77 and 89 at slow, 77 and 89 at fast) are
-within one of the ideal loop's. The second integrator's headroom misses its limit by about 1 mV
-at slow and fast: its outputs sit about 0.1 V above vref in common mode. The power row also needs
-the logic's power from the flow; the analog supply power over the +20 mV run, with the logic's
-output buffers, was 326 uW at slow and 434 uW at fast.
+The margins against the limits are smallest in the trim step (0.5 to 1.1 uV), the trim span
+(34 to 50 uV) and the second integrator's phase margin at slow (7.9 deg). Every corner found code
+32, since there is no mismatch in these runs. The modulator's ones counts at +20 mV and +40 mV are
+within one of the ideal loop's at every corner.
 
-The plots below come from a by-hand run of the loop testbench at slow, before its final options
-(reltol=1e-3 instead of 1e-4, trtol 1 instead of 7, no buffer on the comparator's input to the
-logic); it found the same code and ones counts as the CI run at slow. They are drawn by
-doc/plots/make_plots.py (`make plots`).
+The second integrator's headroom misses its limit at every corner, by 5 mV at typical and fast and
+by 39 mV at slow. In the +40 mV run its positive output reaches 1.055 V at typical, 145 mV from
+vdd, while the startup testbench shows only 4 mV of common-mode error at the end of reset, so the
+error builds up in operation. Its common-mode loop is not mended yet, and the row stands in
+signoff/pending. The power row also needs the logic's power from the flow. The analog supply
+power over the +20 mV run, with the logic's output buffers, is given in parentheses.
+
+The plots below come from `make run` (`signoff sim` of the loop testbench at typical) of commit
+a547111, whose figures equal the CI run's at typical. They are drawn by doc/plots/make_plots.py
+(`make plots`).
 
 ![Start-up calibration: v1 and the trim code](doc/plots/calibration.png)
 
@@ -69,19 +69,35 @@ carry steps computed from all six measured bit weights; the codes 31 and 63, mea
 agree with the sum of the weights within 2 uV at every corner. The rows of the model, the
 agreement, the logic and the flow are not built yet and stand in signoff/pending.
 
-At the crossings of the ranges, the short testbenches gave (before the logic moved to ph1, which
-the int1_ac, int2_ac and int1_step testbenches do not contain): slow process at 1.08 V and 105 C,
-int1_settle 102.5 ns, startup 4.1 mV, trim_step 249.1 uV, trim_span 8.04 mV, int1_pm 73.3 deg,
-int1_gain 78.3 dB, int2_pm 66.8 deg; fast process at 1.08 V and 0 C, int1_settle 74.5 ns,
-startup 2.4 mV, trim_step 249.8 uV, trim_span 8.05 mV, int1_pm 75.4 deg, int1_gain 80.6 dB,
-int2_pm 70.2 deg.
+At the crossings of the ranges, the short testbenches gave, on an earlier circuit (before the
+logic moved to ph1, which the int1_ac, int2_ac and int1_step testbenches do not contain): slow
+process at 1.08 V and 105 C, int1_settle 102.5 ns, startup 4.1 mV, trim_step 249.1 uV, trim_span
+8.04 mV, int1_pm 73.3 deg, int1_gain 78.3 dB, int2_pm 66.8 deg; fast process at 1.08 V and 0 C,
+int1_settle 74.5 ns, startup 2.4 mV, trim_step 249.8 uV, trim_span 8.05 mV, int1_pm 75.4 deg,
+int1_gain 80.6 dB, int2_pm 70.2 deg. The crossings have not been run on this release's circuit,
+and fast process at 1.08 V and 105 C has never been run; both are on the pending list.
 
-CPU time of one run in the CI run above (ngspice, one thread, seven runs side by side on eight
-cores): int1_ac and int2_ac about 10 s, int1_step about 6.5 minutes, startup about 6 minutes,
-trim about 9 minutes, and the loop testbench 58 minutes at slow and at fast, and 30 minutes at
-typical up to where it stopped. The plan allows 12 minutes for the loop testbench; the design
-note "loop: the testbench ran eight times over its CPU time" has what was cut and what is left.
-The whole CI run took 61 minutes.
+## CPU time
+
+ngspice's own counts and analysis time of each run in the CI run above (one thread a run, the
+runs in parallel on eight cores):
+
+| Testbench | Typical | Slow | Fast |
+|---|---|---|---|
+| loop: Newton iterations | 1318359 | 1283970 | 1300236 |
+| loop: accepted, rejected time points | 241879, 94047 | 238454, 93895 | 238668, 92634 |
+| loop: analysis time | 79.7 min | 77.9 min | 79.7 min |
+| int1_step | 7.7 min | 7.4 min | 7.8 min |
+| trim | 10.7 min | 9.8 min | 10.6 min |
+| startup | 7.3 min | 6.6 min | 6.7 min |
+| int1_ac, int2_ac | 2 s or less | 2 s or less | 2 s or less |
+
+The whole CI run took 80 minutes. With its 560 MOS (counted from the netlists, since the
+testbench does not print the count yet), the loop testbench comes to about 7.3e8 device
+evaluations (iterations times MOS) at each corner, where the plan allows 1.5e8. `make run`
+took 70 CPU-minutes at typical when run alone. The design note "loop: the testbench ran eight
+times over its CPU time" has what was cut so far. The MOS count of each testbench and the rows
+that will hold the device evaluations are not built yet and stand in signoff/pending.
 
 ## Ports
 

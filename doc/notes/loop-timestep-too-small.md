@@ -10,7 +10,15 @@ rising clock edge (ph2 ends), about 22 ns after it (the comparator decides and y
 switches) and about 19 ns after the falling edge (ph2 begins, and the logic's bitstream changes).
 
 ## Cause
-Not found yet. What was seen:
+d_cosim cannot abandon a time step, so Icarus runs forward into every time point that ngspice
+tries, also into one that ngspice then rejects. With the logic at a whole-nanosecond precision,
+Icarus answers up to a tick late, and d_cosim then asks ngspice for a break point at an output time
+that can lie before its last accepted point. ngspice cuts the step to nothing and stops. The
+1 ps precision had been dropped earlier because of time reversals. At reltol=1e-3 runs with 1 ps
+still report them (about 20 ps, at slow and fast), while at reltol=1e-4, with fewer rejected
+points near the logic's clock edge, the run below reported none.
+
+What was seen on the way, before the cause was found:
 
 - At the stop at 0.46 us of the ramp every bridge input sat far from its threshold (supply
   0.50 V, ph1 0.23 V, comparator buffer 0.28 V), so an input hovering at a bridge threshold does
@@ -20,18 +28,16 @@ Not found yet. What was seen:
   earlier again once its saved vectors and print step were changed.
 - A 30 ns delay in d_cosim, so that no logic output comes back from the past, did not help, nor
   did a kit buffer between the comparator and its bridge (it stays, as the logic's input cell on
-  the comparator's slow output).
+  the comparator's slow output), nor itl4=100.
 - The short testbenches, which run the same blocks at reltol=1e-4 without the co-simulation,
   never stopped in this way; the trim testbench runs the whole modulator for 31.5 us.
 
-## Status
-Open, with a likely cause. A by-hand copy of the CI deck at typical with itl4=100 stopped at the
-same 104.022 us, so more Newton iterations do not help. The same copy with the logic compiled at
-`timescale 1ns/1ps` instead of 1ns/1ns ran to its end in 64 minutes with no time reversal
-reported: code 32, offset_uv 120.1, ones20_error +1, ones40_error -1, int1_headroom_mv 343,
-int2_headroom_mv 144.6, analog_power_uw 378. With whole-nanosecond ticks Icarus answers up to a
-tick late, d_cosim then cuts ngspice's step back to an output time that may lie before the last
-accepted point, and that is the likely cause. The whole-nanosecond precision was chosen this
-release to silence the time reversals seen at 1 ps; whether those come back at slow and fast at
-reltol=1e-4 is the next run. Until the loop testbench runs to its end at every corner in CI,
-every row of it stays in signoff/pending.
+## Fix
+The search logic is compiled at `timescale 1ns/1ps`, and the loop testbench stays at reltol=1e-4
+with method=gear. With that, `signoff sim` of the loop testbench at typical ran to its end with no
+time reversal and no ngspice error: code 32, offset_uv 120.13, ones20_error +1, ones40_error -1,
+int1_headroom_mv 343.3, int2_headroom_mv 144.6, analog_power_uw 378.1, in 70 CPU-minutes
+(1.32e6 Newton iterations, 241879 accepted and 94047 rejected time points). In the CI run of
+the same commit the testbench ran to its end at slow and fast too, with no ngspice error. A
+looser tolerance needs a logic interface whose events cannot fall inside a step that ngspice
+later rejects, and fewer rejected steps, before it is tried again.
