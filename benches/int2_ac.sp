@@ -85,6 +85,7 @@ foreach phase 1 2
   * voltage injection
   alterparam probe_v=1
   alterparam probe_i=0
+  rusage all
   reset
   ac dec 40 1 1g
   let tv = -(v(sumn2)-v(sump2))/(v(inp2)-v(inn2))
@@ -97,6 +98,7 @@ foreach phase 1 2
   * current injection, then Tian's loop gain
   alterparam probe_v=0
   alterparam probe_i=1
+  rusage all
   reset
   ac dec 40 1 1g
   let ti = i(vprobep2)/(1-i(vprobep2))
@@ -109,7 +111,7 @@ foreach phase 1 2
   meas ac dc_gain_db find adb at=1
   destroy all
 end
-* The CPU time of the run, which ngspice logs by itself only when it ends the batch run.
+* counts of the last circuit; each reset restarts them, so they are also printed before every reset
 rusage all
 * ngspice in batch mode runs the analysis once more after this block unless it quits here.
 quit
