@@ -39,11 +39,13 @@ xclk vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb strobe clkgen
 xdiv vref 0 vcmi vcmi2 trimh triml refdiv
 xint1 vdd 0 ibias ibias2 vinp vinn vref vcmi trimh triml v1p v1n
 + ph1 ph1b ph1e ph2 ph2b ph2e y short int_reset dac_enable search
-+ code0 code1 code2 code3 code4 code5 int1
++ code0 code1 code2 code3 code4 code5
++ g_in g_inb g_mid g_midb g_rref g_rrefb g_rout g_routb sel_p nsel_p sel_n nsel_n int1
 
 * the second integrator and the comparator load the first as in the modulator
 xint2 vdd 0 ibias2 v1p v1n vref vcmi2 v2p v2n
-+ ph1 ph1b ph1e ph2 ph2b ph2e y int_reset dac_enable int2
++ ph1 ph1b ph1e ph2 ph2b ph2e
++ g_in g_inb g_mid g_midb g_rref g_rrefb g_rout g_routb sel_p nsel_p sel_n nsel_n int2
 xcomp vdd 0 v2p v2n strobe q qb comp
 
 .option method=gear reltol=1e-4

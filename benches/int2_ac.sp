@@ -36,14 +36,15 @@ vcode5 code5 0 {vdd}
 * first integrator, which biases the second and drives v1
 xota1 vdd 0 ibias ibias2 inp1 inn1 v1p v1n vref ph1 ph1b ph2 ph2b ota1
 xsc1 vdd 0 vinp vinn vref vcmi sump1 sumn1 v1p v1n ph1 ph1b ph1e ph2 ph2b ph2e
-+ y short int_reset dac_enable sc1
++ y short int_reset dac_enable
++ g_in g_inb g_mid g_midb g_rref g_rrefb g_rout g_routb sel_p nsel_p sel_n nsel_n sc1
 xtrim vdd 0 sump1 sumn1 vcmi trimh triml code0 code1 code2 code3 code4 code5 search
 + ph1 ph1e ph2 ph2b ph2e int_reset trim
 
 * second integrator and its comparator load
 xota2 vdd 0 ibias2 inp2 inn2 v2p v2n vref ph1 ph1b ph2 ph2b ota2
-xsc2 vdd 0 v1p v1n vref vcmi2 sump2 sumn2 v2p v2n ph1 ph1b ph1e ph2 ph2b ph2e
-+ y int_reset dac_enable sc2
+xsc2 vdd 0 v1p v1n vref vcmi2 sump2 sumn2 v2p v2n ph1e ph2e
++ g_in g_inb g_mid g_midb g_rref g_rrefb g_rout g_routb sel_p nsel_p sel_n nsel_n sc2
 xcomp vdd 0 v2p v2n strobe q qb comp
 
 * Tian probes between each summing node and its OTA input, differential injection

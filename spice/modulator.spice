@@ -15,9 +15,11 @@ xdiv vref vss vcmi vcmi2 trimh triml refdiv
 
 xint1 vdd vss ibias ibias2 vinp vinn vref vcmi trimh triml v1p v1n
 + ph1 ph1b ph1e ph2 ph2b ph2e y short int_reset dac_enable search
-+ code0 code1 code2 code3 code4 code5 int1
++ code0 code1 code2 code3 code4 code5
++ g_in g_inb g_mid g_midb g_rref g_rrefb g_rout g_routb sel_p nsel_p sel_n nsel_n int1
 xint2 vdd vss ibias2 v1p v1n vref vcmi2 v2p v2n
-+ ph1 ph1b ph1e ph2 ph2b ph2e y int_reset dac_enable int2
++ ph1 ph1b ph1e ph2 ph2b ph2e
++ g_in g_inb g_mid g_midb g_rref g_rrefb g_rout g_routb sel_p nsel_p sel_n nsel_n int2
 
 xcomp vdd vss v2p v2n strobe y yb comp
 .ends modulator

@@ -24,6 +24,18 @@ C {ipin.sym} -200 -80 0 0 {name=p17 lab=y}
 C {ipin.sym} -200 -60 0 0 {name=p18 lab=short}
 C {ipin.sym} -200 -40 0 0 {name=p19 lab=int_reset}
 C {ipin.sym} -200 -20 0 0 {name=p20 lab=dac_enable}
+C {opin.sym} -200 0 0 0 {name=p21 lab=g_in}
+C {opin.sym} -200 20 0 0 {name=p22 lab=g_inb}
+C {opin.sym} -200 40 0 0 {name=p23 lab=g_mid}
+C {opin.sym} -200 60 0 0 {name=p24 lab=g_midb}
+C {opin.sym} -200 80 0 0 {name=p25 lab=g_rref}
+C {opin.sym} -200 100 0 0 {name=p26 lab=g_rrefb}
+C {opin.sym} -200 120 0 0 {name=p27 lab=g_rout}
+C {opin.sym} -200 140 0 0 {name=p28 lab=g_routb}
+C {opin.sym} -200 160 0 0 {name=p29 lab=sel_p}
+C {opin.sym} -200 180 0 0 {name=p30 lab=nsel_p}
+C {opin.sym} -200 200 0 0 {name=p31 lab=sel_n}
+C {opin.sym} -200 220 0 0 {name=p32 lab=nsel_n}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CS1 model=cap_cmim w=14.85u l=14.85u m=12 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l1 lab=tp}
 C {lab_pin.sym} 200 30 0 0 {name=l2 lab=bp}
@@ -152,23 +164,23 @@ C {lab_pin.sym} 600 800 0 0 {name=l90 lab=int_reset}
 C {lab_pin.sym} 640 830 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 640 800 0 1 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MP9 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 830 0 1 {name=l93 lab=g_inn_x}
+C {lab_pin.sym} 1060 830 0 1 {name=l93 lab=g_in_x}
 C {lab_pin.sym} 1020 800 0 0 {name=l94 lab=ph1b}
 C {lab_pin.sym} 1060 770 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1060 800 0 1 {name=l96 lab=vdd}
 T {minimum NOR2, stacked PMOS doubled} 1100 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 800 0 0 {name=MP10 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 830 0 1 {name=l97 lab=g_inn}
+C {lab_pin.sym} 1480 830 0 1 {name=l97 lab=g_in}
 C {lab_pin.sym} 1440 800 0 0 {name=l98 lab=int_reset}
-C {lab_pin.sym} 1480 770 0 1 {name=l99 lab=g_inn_x}
+C {lab_pin.sym} 1480 770 0 1 {name=l99 lab=g_in_x}
 C {lab_pin.sym} 1480 800 0 1 {name=l100 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 800 0 0 {name=MN13 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 770 0 1 {name=l101 lab=g_inn}
+C {lab_pin.sym} 1900 770 0 1 {name=l101 lab=g_in}
 C {lab_pin.sym} 1860 800 0 0 {name=l102 lab=ph1b}
 C {lab_pin.sym} 1900 830 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1900 800 0 1 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=MN14 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 770 0 1 {name=l105 lab=g_inn}
+C {lab_pin.sym} 2320 770 0 1 {name=l105 lab=g_in}
 C {lab_pin.sym} 2280 800 0 0 {name=l106 lab=int_reset}
 C {lab_pin.sym} 2320 830 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 2320 800 0 1 {name=l108 lab=vss}
@@ -207,7 +219,7 @@ C {lab_pin.sym} 2320 1000 0 1 {name=l132 lab=vss}
 T {input short during calibration} 2360 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MN19 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=l133 lab=bn}
-C {lab_pin.sym} 180 1200 0 0 {name=l134 lab=g_inn}
+C {lab_pin.sym} 180 1200 0 0 {name=l134 lab=g_in}
 C {lab_pin.sym} 220 1230 0 1 {name=l135 lab=vinn}
 C {lab_pin.sym} 220 1200 0 1 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1200 0 0 {name=MN20 w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -397,7 +409,7 @@ C {lab_pin.sym} 2320 2230 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 2320 2200 0 1 {name=l276 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2400 0 0 {name=MP28 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2430 0 1 {name=l277 lab=na_p_x}
-C {lab_pin.sym} 180 2400 0 0 {name=l278 lab=g_inn}
+C {lab_pin.sym} 180 2400 0 0 {name=l278 lab=g_in}
 C {lab_pin.sym} 220 2370 0 1 {name=l279 lab=vdd}
 C {lab_pin.sym} 220 2400 0 1 {name=l280 lab=vdd}
 T {AOI22, stacks doubled} 260 2340 0 0 0.2 0.2 {}
@@ -418,7 +430,7 @@ C {lab_pin.sym} 1480 2370 0 1 {name=l291 lab=na_p_x}
 C {lab_pin.sym} 1480 2400 0 1 {name=l292 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2400 0 0 {name=MN40 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 2370 0 1 {name=l293 lab=na_p}
-C {lab_pin.sym} 1860 2400 0 0 {name=l294 lab=g_inn}
+C {lab_pin.sym} 1860 2400 0 0 {name=l294 lab=g_in}
 C {lab_pin.sym} 1900 2430 0 1 {name=l295 lab=na_p_u}
 C {lab_pin.sym} 1900 2400 0 1 {name=l296 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2400 0 0 {name=MN41 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -481,7 +493,7 @@ C {lab_pin.sym} 1480 2830 0 1 {name=l339 lab=vss}
 C {lab_pin.sym} 1480 2800 0 1 {name=l340 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2800 0 0 {name=MP36 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 2830 0 1 {name=l341 lab=na_n_x}
-C {lab_pin.sym} 1860 2800 0 0 {name=l342 lab=g_inn}
+C {lab_pin.sym} 1860 2800 0 0 {name=l342 lab=g_in}
 C {lab_pin.sym} 1900 2770 0 1 {name=l343 lab=vdd}
 C {lab_pin.sym} 1900 2800 0 1 {name=l344 lab=vdd}
 T {AOI22, stacks doubled} 1940 2740 0 0 0.2 0.2 {}
@@ -502,7 +514,7 @@ C {lab_pin.sym} 640 2970 0 1 {name=l355 lab=na_n_x}
 C {lab_pin.sym} 640 3000 0 1 {name=l356 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3000 0 0 {name=MN48 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2970 0 1 {name=l357 lab=na_n}
-C {lab_pin.sym} 1020 3000 0 0 {name=l358 lab=g_inn}
+C {lab_pin.sym} 1020 3000 0 0 {name=l358 lab=g_in}
 C {lab_pin.sym} 1060 3030 0 1 {name=l359 lab=na_n_u}
 C {lab_pin.sym} 1060 3000 0 1 {name=l360 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 3000 0 0 {name=MN49 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -626,3 +638,63 @@ C {sg13g2_pr/cap_cpara.sym} 1460 3800 0 0 {name=CW8 model=cparasitic C=15f spice
 C {lab_pin.sym} 1460 3770 0 0 {name=l443 lab=bn}
 C {lab_pin.sym} 1460 3830 0 0 {name=l444 lab=vss}
 T {estimated wire load} 1520 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4000 0 0 {name=MP46 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 4000 0 0 {name=l445 lab=g_in}
+C {lab_pin.sym} 320 4030 0 0 {name=l446 lab=g_inb}
+C {lab_pin.sym} 320 3970 0 0 {name=l447 lab=vdd}
+C {lab_pin.sym} 320 4000 0 0 {name=l448 lab=vdd}
+T {complement for the second integrator} 340 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 4000 0 0 {name=MN60 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 4000 0 0 {name=l449 lab=g_in}
+C {lab_pin.sym} 740 3970 0 0 {name=l450 lab=g_inb}
+C {lab_pin.sym} 740 4030 0 0 {name=l451 lab=vss}
+C {lab_pin.sym} 740 4000 0 0 {name=l452 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 4000 0 0 {name=MP47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 4000 0 0 {name=l453 lab=g_mid}
+C {lab_pin.sym} 1160 4030 0 0 {name=l454 lab=g_midb}
+C {lab_pin.sym} 1160 3970 0 0 {name=l455 lab=vdd}
+C {lab_pin.sym} 1160 4000 0 0 {name=l456 lab=vdd}
+T {complement for the second integrator} 1180 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4000 0 0 {name=MN61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 4000 0 0 {name=l457 lab=g_mid}
+C {lab_pin.sym} 1580 3970 0 0 {name=l458 lab=g_midb}
+C {lab_pin.sym} 1580 4030 0 0 {name=l459 lab=vss}
+C {lab_pin.sym} 1580 4000 0 0 {name=l460 lab=vss}
+T {gated phases and DAC selects, shared with the second integrator} -160 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 4200 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 4170 0 0 {name=l461 lab=g_in}
+C {lab_pin.sym} 200 4230 0 0 {name=l462 lab=vss}
+T {100 um of wire to the second integrator, estimated} 260 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 620 4200 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 620 4170 0 0 {name=l463 lab=g_inb}
+C {lab_pin.sym} 620 4230 0 0 {name=l464 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 4200 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1040 4170 0 0 {name=l465 lab=g_mid}
+C {lab_pin.sym} 1040 4230 0 0 {name=l466 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1460 4200 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1460 4170 0 0 {name=l467 lab=g_midb}
+C {lab_pin.sym} 1460 4230 0 0 {name=l468 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1880 4200 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1880 4170 0 0 {name=l469 lab=g_rref}
+C {lab_pin.sym} 1880 4230 0 0 {name=l470 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2300 4200 0 0 {name=CW14 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2300 4170 0 0 {name=l471 lab=g_rrefb}
+C {lab_pin.sym} 2300 4230 0 0 {name=l472 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 4400 0 0 {name=CW15 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 4370 0 0 {name=l473 lab=g_rout}
+C {lab_pin.sym} 200 4430 0 0 {name=l474 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 620 4400 0 0 {name=CW16 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 620 4370 0 0 {name=l475 lab=g_routb}
+C {lab_pin.sym} 620 4430 0 0 {name=l476 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 4400 0 0 {name=CW17 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1040 4370 0 0 {name=l477 lab=sel_p}
+C {lab_pin.sym} 1040 4430 0 0 {name=l478 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1460 4400 0 0 {name=CW18 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1460 4370 0 0 {name=l479 lab=nsel_p}
+C {lab_pin.sym} 1460 4430 0 0 {name=l480 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1880 4400 0 0 {name=CW19 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1880 4370 0 0 {name=l481 lab=sel_n}
+C {lab_pin.sym} 1880 4430 0 0 {name=l482 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2300 4400 0 0 {name=CW20 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2300 4370 0 0 {name=l483 lab=nsel_n}
+C {lab_pin.sym} 2300 4430 0 0 {name=l484 lab=vss}

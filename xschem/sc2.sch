@@ -14,15 +14,20 @@ C {iopin.sym} -200 -280 0 0 {name=p7 lab=sump}
 C {iopin.sym} -200 -260 0 0 {name=p8 lab=sumn}
 C {iopin.sym} -200 -240 0 0 {name=p9 lab=outp}
 C {iopin.sym} -200 -220 0 0 {name=p10 lab=outn}
-C {ipin.sym} -200 -200 0 0 {name=p11 lab=ph1}
-C {ipin.sym} -200 -180 0 0 {name=p12 lab=ph1b}
-C {ipin.sym} -200 -160 0 0 {name=p13 lab=ph1e}
-C {ipin.sym} -200 -140 0 0 {name=p14 lab=ph2}
-C {ipin.sym} -200 -120 0 0 {name=p15 lab=ph2b}
-C {ipin.sym} -200 -100 0 0 {name=p16 lab=ph2e}
-C {ipin.sym} -200 -80 0 0 {name=p17 lab=y}
-C {ipin.sym} -200 -60 0 0 {name=p18 lab=int_reset}
-C {ipin.sym} -200 -40 0 0 {name=p19 lab=dac_enable}
+C {ipin.sym} -200 -200 0 0 {name=p11 lab=ph1e}
+C {ipin.sym} -200 -180 0 0 {name=p12 lab=ph2e}
+C {ipin.sym} -200 -160 0 0 {name=p13 lab=g_in}
+C {ipin.sym} -200 -140 0 0 {name=p14 lab=g_inb}
+C {ipin.sym} -200 -120 0 0 {name=p15 lab=g_mid}
+C {ipin.sym} -200 -100 0 0 {name=p16 lab=g_midb}
+C {ipin.sym} -200 -80 0 0 {name=p17 lab=g_rref}
+C {ipin.sym} -200 -60 0 0 {name=p18 lab=g_rrefb}
+C {ipin.sym} -200 -40 0 0 {name=p19 lab=g_rout}
+C {ipin.sym} -200 -20 0 0 {name=p20 lab=g_routb}
+C {ipin.sym} -200 0 0 0 {name=p21 lab=sel_p}
+C {ipin.sym} -200 20 0 0 {name=p22 lab=nsel_p}
+C {ipin.sym} -200 40 0 0 {name=p23 lab=sel_n}
+C {ipin.sym} -200 60 0 0 {name=p24 lab=nsel_n}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CS1 model=cap_cmim w=10.49u l=10.49u m=3 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l1 lab=tp}
 C {lab_pin.sym} 200 30 0 0 {name=l2 lab=bp}
@@ -66,81 +71,6 @@ C {lab_pin.sym} 1480 170 0 1 {name=l25 lab=tn}
 C {lab_pin.sym} 1440 200 0 0 {name=l26 lab=ph2e}
 C {lab_pin.sym} 1480 230 0 1 {name=l27 lab=sumn}
 C {lab_pin.sym} 1480 200 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 200 0 0 {name=MP1 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 230 0 1 {name=l29 lab=g_in_x}
-C {lab_pin.sym} 1860 200 0 0 {name=l30 lab=ph1b}
-C {lab_pin.sym} 1900 170 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 1900 200 0 1 {name=l32 lab=vdd}
-T {minimum NOR2, stacked PMOS doubled} 1940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MP2 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 230 0 1 {name=l33 lab=g_in}
-C {lab_pin.sym} 2280 200 0 0 {name=l34 lab=int_reset}
-C {lab_pin.sym} 2320 170 0 1 {name=l35 lab=g_in_x}
-C {lab_pin.sym} 2320 200 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MN5 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 370 0 1 {name=l37 lab=g_in}
-C {lab_pin.sym} 180 400 0 0 {name=l38 lab=ph1b}
-C {lab_pin.sym} 220 430 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 220 400 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 400 0 0 {name=MN6 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 370 0 1 {name=l41 lab=g_in}
-C {lab_pin.sym} 600 400 0 0 {name=l42 lab=int_reset}
-C {lab_pin.sym} 640 430 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 640 400 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=MP3 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 430 0 1 {name=l45 lab=g_inb}
-C {lab_pin.sym} 1020 400 0 0 {name=l46 lab=g_in}
-C {lab_pin.sym} 1060 370 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 1060 400 0 1 {name=l48 lab=vdd}
-T {minimum inverter} 1100 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 400 0 0 {name=MN7 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 370 0 1 {name=l49 lab=g_inb}
-C {lab_pin.sym} 1440 400 0 0 {name=l50 lab=g_in}
-C {lab_pin.sym} 1480 430 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1480 400 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 400 0 0 {name=MP4 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 430 0 1 {name=l53 lab=resetb}
-C {lab_pin.sym} 1860 400 0 0 {name=l54 lab=int_reset}
-C {lab_pin.sym} 1900 370 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 1900 400 0 1 {name=l56 lab=vdd}
-T {minimum inverter} 1940 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=MN8 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 370 0 1 {name=l57 lab=resetb}
-C {lab_pin.sym} 2280 400 0 0 {name=l58 lab=int_reset}
-C {lab_pin.sym} 2320 430 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 2320 400 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MP5 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 630 0 1 {name=l61 lab=g_mid_x}
-C {lab_pin.sym} 180 600 0 0 {name=l62 lab=ph2b}
-C {lab_pin.sym} 220 570 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 220 600 0 1 {name=l64 lab=vdd}
-T {minimum NOR2, stacked PMOS doubled} 260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 600 0 0 {name=MP6 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 630 0 1 {name=l65 lab=g_mid}
-C {lab_pin.sym} 600 600 0 0 {name=l66 lab=int_reset}
-C {lab_pin.sym} 640 570 0 1 {name=l67 lab=g_mid_x}
-C {lab_pin.sym} 640 600 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=MN9 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 1 {name=l69 lab=g_mid}
-C {lab_pin.sym} 1020 600 0 0 {name=l70 lab=ph2b}
-C {lab_pin.sym} 1060 630 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1060 600 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 600 0 0 {name=MN10 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 570 0 1 {name=l73 lab=g_mid}
-C {lab_pin.sym} 1440 600 0 0 {name=l74 lab=int_reset}
-C {lab_pin.sym} 1480 630 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1480 600 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 600 0 0 {name=MP7 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 630 0 1 {name=l77 lab=g_midb}
-C {lab_pin.sym} 1860 600 0 0 {name=l78 lab=g_mid}
-C {lab_pin.sym} 1900 570 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 1900 600 0 1 {name=l80 lab=vdd}
-T {minimum inverter} 1940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=MN11 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 570 0 1 {name=l81 lab=g_midb}
-C {lab_pin.sym} 2280 600 0 0 {name=l82 lab=g_mid}
-C {lab_pin.sym} 2320 630 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 2320 600 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MN12 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 1 {name=l85 lab=bp}
 C {lab_pin.sym} 180 800 0 0 {name=l86 lab=g_in}
@@ -173,70 +103,6 @@ C {lab_pin.sym} 2320 830 0 1 {name=l105 lab=bp}
 C {lab_pin.sym} 2280 800 0 0 {name=l106 lab=g_midb}
 C {lab_pin.sym} 2320 770 0 1 {name=l107 lab=bn}
 C {lab_pin.sym} 2320 800 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MP11 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1030 0 1 {name=l109 lab=g_rref_x}
-C {lab_pin.sym} 180 1000 0 0 {name=l110 lab=ph1b}
-C {lab_pin.sym} 220 970 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 220 1000 0 1 {name=l112 lab=vdd}
-T {minimum NOR2, stacked PMOS doubled} 260 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1000 0 0 {name=MP12 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1030 0 1 {name=l113 lab=g_rref}
-C {lab_pin.sym} 600 1000 0 0 {name=l114 lab=resetb}
-C {lab_pin.sym} 640 970 0 1 {name=l115 lab=g_rref_x}
-C {lab_pin.sym} 640 1000 0 1 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=MN15 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 970 0 1 {name=l117 lab=g_rref}
-C {lab_pin.sym} 1020 1000 0 0 {name=l118 lab=ph1b}
-C {lab_pin.sym} 1060 1030 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1060 1000 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1000 0 0 {name=MN16 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 970 0 1 {name=l121 lab=g_rref}
-C {lab_pin.sym} 1440 1000 0 0 {name=l122 lab=resetb}
-C {lab_pin.sym} 1480 1030 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 1480 1000 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1000 0 0 {name=MP13 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 1030 0 1 {name=l125 lab=g_rrefb}
-C {lab_pin.sym} 1860 1000 0 0 {name=l126 lab=g_rref}
-C {lab_pin.sym} 1900 970 0 1 {name=l127 lab=vdd}
-C {lab_pin.sym} 1900 1000 0 1 {name=l128 lab=vdd}
-T {minimum inverter} 1940 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1000 0 0 {name=MN17 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 970 0 1 {name=l129 lab=g_rrefb}
-C {lab_pin.sym} 2280 1000 0 0 {name=l130 lab=g_rref}
-C {lab_pin.sym} 2320 1030 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 2320 1000 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MP14 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1230 0 1 {name=l133 lab=g_rout_x}
-C {lab_pin.sym} 180 1200 0 0 {name=l134 lab=ph2b}
-C {lab_pin.sym} 220 1170 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 220 1200 0 1 {name=l136 lab=vdd}
-T {minimum NOR2, stacked PMOS doubled} 260 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1200 0 0 {name=MP15 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1230 0 1 {name=l137 lab=g_rout}
-C {lab_pin.sym} 600 1200 0 0 {name=l138 lab=resetb}
-C {lab_pin.sym} 640 1170 0 1 {name=l139 lab=g_rout_x}
-C {lab_pin.sym} 640 1200 0 1 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MN18 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1170 0 1 {name=l141 lab=g_rout}
-C {lab_pin.sym} 1020 1200 0 0 {name=l142 lab=ph2b}
-C {lab_pin.sym} 1060 1230 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 1060 1200 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=MN19 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 1170 0 1 {name=l145 lab=g_rout}
-C {lab_pin.sym} 1440 1200 0 0 {name=l146 lab=resetb}
-C {lab_pin.sym} 1480 1230 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 1480 1200 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1200 0 0 {name=MP16 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 1230 0 1 {name=l149 lab=g_routb}
-C {lab_pin.sym} 1860 1200 0 0 {name=l150 lab=g_rout}
-C {lab_pin.sym} 1900 1170 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 1900 1200 0 1 {name=l152 lab=vdd}
-T {minimum inverter} 1940 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1200 0 0 {name=MN20 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 1170 0 1 {name=l153 lab=g_routb}
-C {lab_pin.sym} 2280 1200 0 0 {name=l154 lab=g_rout}
-C {lab_pin.sym} 2320 1230 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 2320 1200 0 1 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=MN21 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 1 {name=l157 lab=cap}
 C {lab_pin.sym} 180 1400 0 0 {name=l158 lab=g_rrefb}
@@ -340,185 +206,6 @@ C {lab_pin.sym} 640 2030 0 1 {name=l233 lab=bn}
 C {lab_pin.sym} 600 2000 0 0 {name=l234 lab=g_routb}
 C {lab_pin.sym} 640 1970 0 1 {name=l235 lab=outn}
 C {lab_pin.sym} 640 2000 0 1 {name=l236 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2000 0 0 {name=MP25 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 2030 0 1 {name=l237 lab=yb}
-C {lab_pin.sym} 1020 2000 0 0 {name=l238 lab=y}
-C {lab_pin.sym} 1060 1970 0 1 {name=l239 lab=vdd}
-C {lab_pin.sym} 1060 2000 0 1 {name=l240 lab=vdd}
-T {minimum inverter} 1100 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2000 0 0 {name=MN33 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 1970 0 1 {name=l241 lab=yb}
-C {lab_pin.sym} 1440 2000 0 0 {name=l242 lab=y}
-C {lab_pin.sym} 1480 2030 0 1 {name=l243 lab=vss}
-C {lab_pin.sym} 1480 2000 0 1 {name=l244 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2000 0 0 {name=MP26 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 2030 0 1 {name=l245 lab=na_p_x}
-C {lab_pin.sym} 1860 2000 0 0 {name=l246 lab=g_in}
-C {lab_pin.sym} 1900 1970 0 1 {name=l247 lab=vdd}
-C {lab_pin.sym} 1900 2000 0 1 {name=l248 lab=vdd}
-T {AOI22, stacks doubled} 1940 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2000 0 0 {name=MP27 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 2030 0 1 {name=l249 lab=na_p_x}
-C {lab_pin.sym} 2280 2000 0 0 {name=l250 lab=yb}
-C {lab_pin.sym} 2320 1970 0 1 {name=l251 lab=vdd}
-C {lab_pin.sym} 2320 2000 0 1 {name=l252 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2200 0 0 {name=MP28 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2230 0 1 {name=l253 lab=na_p}
-C {lab_pin.sym} 180 2200 0 0 {name=l254 lab=g_mid}
-C {lab_pin.sym} 220 2170 0 1 {name=l255 lab=na_p_x}
-C {lab_pin.sym} 220 2200 0 1 {name=l256 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 2200 0 0 {name=MP29 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 2230 0 1 {name=l257 lab=na_p}
-C {lab_pin.sym} 600 2200 0 0 {name=l258 lab=y}
-C {lab_pin.sym} 640 2170 0 1 {name=l259 lab=na_p_x}
-C {lab_pin.sym} 640 2200 0 1 {name=l260 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=MN34 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2170 0 1 {name=l261 lab=na_p}
-C {lab_pin.sym} 1020 2200 0 0 {name=l262 lab=g_in}
-C {lab_pin.sym} 1060 2230 0 1 {name=l263 lab=na_p_u}
-C {lab_pin.sym} 1060 2200 0 1 {name=l264 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2200 0 0 {name=MN35 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 2170 0 1 {name=l265 lab=na_p_u}
-C {lab_pin.sym} 1440 2200 0 0 {name=l266 lab=yb}
-C {lab_pin.sym} 1480 2230 0 1 {name=l267 lab=vss}
-C {lab_pin.sym} 1480 2200 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2200 0 0 {name=MN36 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 2170 0 1 {name=l269 lab=na_p}
-C {lab_pin.sym} 1860 2200 0 0 {name=l270 lab=g_mid}
-C {lab_pin.sym} 1900 2230 0 1 {name=l271 lab=na_p_v}
-C {lab_pin.sym} 1900 2200 0 1 {name=l272 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2200 0 0 {name=MN37 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 2170 0 1 {name=l273 lab=na_p_v}
-C {lab_pin.sym} 2280 2200 0 0 {name=l274 lab=y}
-C {lab_pin.sym} 2320 2230 0 1 {name=l275 lab=vss}
-C {lab_pin.sym} 2320 2200 0 1 {name=l276 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2400 0 0 {name=MP30 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2430 0 1 {name=l277 lab=a_p}
-C {lab_pin.sym} 180 2400 0 0 {name=l278 lab=na_p}
-C {lab_pin.sym} 220 2370 0 1 {name=l279 lab=vdd}
-C {lab_pin.sym} 220 2400 0 1 {name=l280 lab=vdd}
-T {minimum inverter} 260 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2400 0 0 {name=MN38 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 2370 0 1 {name=l281 lab=a_p}
-C {lab_pin.sym} 600 2400 0 0 {name=l282 lab=na_p}
-C {lab_pin.sym} 640 2430 0 1 {name=l283 lab=vss}
-C {lab_pin.sym} 640 2400 0 1 {name=l284 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2400 0 0 {name=MP31 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 2430 0 1 {name=l285 lab=nsel_p}
-C {lab_pin.sym} 1020 2400 0 0 {name=l286 lab=dac_enable}
-C {lab_pin.sym} 1060 2370 0 1 {name=l287 lab=vdd}
-C {lab_pin.sym} 1060 2400 0 1 {name=l288 lab=vdd}
-T {minimum NAND2, stacked NMOS doubled} 1100 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2400 0 0 {name=MP32 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 2430 0 1 {name=l289 lab=nsel_p}
-C {lab_pin.sym} 1440 2400 0 0 {name=l290 lab=a_p}
-C {lab_pin.sym} 1480 2370 0 1 {name=l291 lab=vdd}
-C {lab_pin.sym} 1480 2400 0 1 {name=l292 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2400 0 0 {name=MN39 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 2370 0 1 {name=l293 lab=nsel_p}
-C {lab_pin.sym} 1860 2400 0 0 {name=l294 lab=dac_enable}
-C {lab_pin.sym} 1900 2430 0 1 {name=l295 lab=nsel_p_x}
-C {lab_pin.sym} 1900 2400 0 1 {name=l296 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2400 0 0 {name=MN40 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 2370 0 1 {name=l297 lab=nsel_p_x}
-C {lab_pin.sym} 2280 2400 0 0 {name=l298 lab=a_p}
-C {lab_pin.sym} 2320 2430 0 1 {name=l299 lab=vss}
-C {lab_pin.sym} 2320 2400 0 1 {name=l300 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MP33 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2630 0 1 {name=l301 lab=sel_p}
-C {lab_pin.sym} 180 2600 0 0 {name=l302 lab=nsel_p}
-C {lab_pin.sym} 220 2570 0 1 {name=l303 lab=vdd}
-C {lab_pin.sym} 220 2600 0 1 {name=l304 lab=vdd}
-T {minimum inverter} 260 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2600 0 0 {name=MN41 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 2570 0 1 {name=l305 lab=sel_p}
-C {lab_pin.sym} 600 2600 0 0 {name=l306 lab=nsel_p}
-C {lab_pin.sym} 640 2630 0 1 {name=l307 lab=vss}
-C {lab_pin.sym} 640 2600 0 1 {name=l308 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2600 0 0 {name=MP34 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 2630 0 1 {name=l309 lab=na_n_x}
-C {lab_pin.sym} 1020 2600 0 0 {name=l310 lab=g_in}
-C {lab_pin.sym} 1060 2570 0 1 {name=l311 lab=vdd}
-C {lab_pin.sym} 1060 2600 0 1 {name=l312 lab=vdd}
-T {AOI22, stacks doubled} 1100 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2600 0 0 {name=MP35 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 2630 0 1 {name=l313 lab=na_n_x}
-C {lab_pin.sym} 1440 2600 0 0 {name=l314 lab=y}
-C {lab_pin.sym} 1480 2570 0 1 {name=l315 lab=vdd}
-C {lab_pin.sym} 1480 2600 0 1 {name=l316 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2600 0 0 {name=MP36 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 2630 0 1 {name=l317 lab=na_n}
-C {lab_pin.sym} 1860 2600 0 0 {name=l318 lab=g_mid}
-C {lab_pin.sym} 1900 2570 0 1 {name=l319 lab=na_n_x}
-C {lab_pin.sym} 1900 2600 0 1 {name=l320 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2600 0 0 {name=MP37 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 2630 0 1 {name=l321 lab=na_n}
-C {lab_pin.sym} 2280 2600 0 0 {name=l322 lab=yb}
-C {lab_pin.sym} 2320 2570 0 1 {name=l323 lab=na_n_x}
-C {lab_pin.sym} 2320 2600 0 1 {name=l324 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2800 0 0 {name=MN42 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2770 0 1 {name=l325 lab=na_n}
-C {lab_pin.sym} 180 2800 0 0 {name=l326 lab=g_in}
-C {lab_pin.sym} 220 2830 0 1 {name=l327 lab=na_n_u}
-C {lab_pin.sym} 220 2800 0 1 {name=l328 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2800 0 0 {name=MN43 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 2770 0 1 {name=l329 lab=na_n_u}
-C {lab_pin.sym} 600 2800 0 0 {name=l330 lab=y}
-C {lab_pin.sym} 640 2830 0 1 {name=l331 lab=vss}
-C {lab_pin.sym} 640 2800 0 1 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2800 0 0 {name=MN44 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2770 0 1 {name=l333 lab=na_n}
-C {lab_pin.sym} 1020 2800 0 0 {name=l334 lab=g_mid}
-C {lab_pin.sym} 1060 2830 0 1 {name=l335 lab=na_n_v}
-C {lab_pin.sym} 1060 2800 0 1 {name=l336 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2800 0 0 {name=MN45 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 2770 0 1 {name=l337 lab=na_n_v}
-C {lab_pin.sym} 1440 2800 0 0 {name=l338 lab=yb}
-C {lab_pin.sym} 1480 2830 0 1 {name=l339 lab=vss}
-C {lab_pin.sym} 1480 2800 0 1 {name=l340 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2800 0 0 {name=MP38 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 2830 0 1 {name=l341 lab=a_n}
-C {lab_pin.sym} 1860 2800 0 0 {name=l342 lab=na_n}
-C {lab_pin.sym} 1900 2770 0 1 {name=l343 lab=vdd}
-C {lab_pin.sym} 1900 2800 0 1 {name=l344 lab=vdd}
-T {minimum inverter} 1940 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2800 0 0 {name=MN46 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 2770 0 1 {name=l345 lab=a_n}
-C {lab_pin.sym} 2280 2800 0 0 {name=l346 lab=na_n}
-C {lab_pin.sym} 2320 2830 0 1 {name=l347 lab=vss}
-C {lab_pin.sym} 2320 2800 0 1 {name=l348 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3000 0 0 {name=MP39 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3030 0 1 {name=l349 lab=nsel_n}
-C {lab_pin.sym} 180 3000 0 0 {name=l350 lab=dac_enable}
-C {lab_pin.sym} 220 2970 0 1 {name=l351 lab=vdd}
-C {lab_pin.sym} 220 3000 0 1 {name=l352 lab=vdd}
-T {minimum NAND2, stacked NMOS doubled} 260 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 3000 0 0 {name=MP40 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 3030 0 1 {name=l353 lab=nsel_n}
-C {lab_pin.sym} 600 3000 0 0 {name=l354 lab=a_n}
-C {lab_pin.sym} 640 2970 0 1 {name=l355 lab=vdd}
-C {lab_pin.sym} 640 3000 0 1 {name=l356 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3000 0 0 {name=MN47 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2970 0 1 {name=l357 lab=nsel_n}
-C {lab_pin.sym} 1020 3000 0 0 {name=l358 lab=dac_enable}
-C {lab_pin.sym} 1060 3030 0 1 {name=l359 lab=nsel_n_x}
-C {lab_pin.sym} 1060 3000 0 1 {name=l360 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 3000 0 0 {name=MN48 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 2970 0 1 {name=l361 lab=nsel_n_x}
-C {lab_pin.sym} 1440 3000 0 0 {name=l362 lab=a_n}
-C {lab_pin.sym} 1480 3030 0 1 {name=l363 lab=vss}
-C {lab_pin.sym} 1480 3000 0 1 {name=l364 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 3000 0 0 {name=MP41 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 3030 0 1 {name=l365 lab=sel_n}
-C {lab_pin.sym} 1860 3000 0 0 {name=l366 lab=nsel_n}
-C {lab_pin.sym} 1900 2970 0 1 {name=l367 lab=vdd}
-C {lab_pin.sym} 1900 3000 0 1 {name=l368 lab=vdd}
-T {minimum inverter} 1940 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 3000 0 0 {name=MN49 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 2970 0 1 {name=l369 lab=sel_n}
-C {lab_pin.sym} 2280 3000 0 0 {name=l370 lab=nsel_n}
-C {lab_pin.sym} 2320 3030 0 1 {name=l371 lab=vss}
-C {lab_pin.sym} 2320 3000 0 1 {name=l372 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 3200 0 0 {name=MN50 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 3170 0 1 {name=l373 lab=dp}
 C {lab_pin.sym} 180 3200 0 0 {name=l374 lab=sel_p}
