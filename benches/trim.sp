@@ -14,33 +14,31 @@ rground vinn_src vinn 2
 
 * Controls through kit buffers, changed 20 ns after the clock edge, early in ph1, where the logic
 * changes them on its ph1 clock.
-* 32 reset cycles, then fifteen measurements of two cycles each (reset, one integration):
-* code 0 four times while the reference taps settle from the long reset, code 0, code 0 at +4 mV,
-* codes 1 2 4 8 16 32 31 63, and code 0 again. Right after the long reset a reading is up to 10 uV
-* low, and it settles within a few measurements.
-vreset reset_src 0 pwl(0 {vdd} 16520n {vdd} 16520.2n 0 17020n 0 17020.2n {vdd} 17520n {vdd} 17520.2n 0
-+ 18020n 0 18020.2n {vdd} 18520n {vdd} 18520.2n 0 19020n 0 19020.2n {vdd}
-+ 19520n {vdd} 19520.2n 0 20020n 0 20020.2n {vdd} 20520n {vdd} 20520.2n 0
-+ 21020n 0 21020.2n {vdd} 21520n {vdd} 21520.2n 0 22020n 0 22020.2n {vdd}
-+ 22520n {vdd} 22520.2n 0 23020n 0 23020.2n {vdd} 23520n {vdd} 23520.2n 0
-+ 24020n 0 24020.2n {vdd} 24520n {vdd} 24520.2n 0 25020n 0 25020.2n {vdd}
-+ 25520n {vdd} 25520.2n 0 26020n 0 26020.2n {vdd} 26520n {vdd} 26520.2n 0
-+ 27020n 0 27020.2n {vdd} 27520n {vdd} 27520.2n 0 28020n 0 28020.2n {vdd}
-+ 28520n {vdd} 28520.2n 0 29020n 0 29020.2n {vdd} 29520n {vdd} 29520.2n 0
-+ 30020n 0 30020.2n {vdd} 30520n {vdd} 30520.2n 0 31020n 0 31020.2n {vdd})
-vshort short_src 0 pwl(0 {vdd} 21020n {vdd} 21020.2n 0 22020n 0 22020.2n {vdd})
-vcode0 code0_src 0 pwl(0 0 22020n 0 22020.2n {vdd} 23020n {vdd} 23020.2n 0 28020n 0 28020.2n {vdd}
-+ 30020n {vdd} 30020.2n 0)
-vcode1 code1_src 0 pwl(0 0 23020n 0 23020.2n {vdd} 24020n {vdd} 24020.2n 0 28020n 0 28020.2n {vdd}
-+ 30020n {vdd} 30020.2n 0)
-vcode2 code2_src 0 pwl(0 0 24020n 0 24020.2n {vdd} 25020n {vdd} 25020.2n 0 28020n 0 28020.2n {vdd}
-+ 30020n {vdd} 30020.2n 0)
-vcode3 code3_src 0 pwl(0 0 25020n 0 25020.2n {vdd} 26020n {vdd} 26020.2n 0 28020n 0 28020.2n {vdd}
-+ 30020n {vdd} 30020.2n 0)
-vcode4 code4_src 0 pwl(0 0 26020n 0 26020.2n {vdd} 27020n {vdd} 27020.2n 0 28020n 0 28020.2n {vdd}
-+ 30020n {vdd} 30020.2n 0)
-vcode5 code5_src 0 pwl(0 0 27020n 0 27020.2n {vdd} 28020n {vdd} 28020.2n 0 29020n 0 29020.2n {vdd}
-+ 30020n {vdd} 30020.2n 0)
+* 8 reset cycles from power-up, then seventeen measurements of two cycles each (reset, one
+* integration): code 0 seven times while the common-mode loops settle, code 0, code 0 at +4 mV,
+* codes 1 2 4 8 16 32 31 63.
+vreset reset_src 0 pwl(0 {vdd} 4020n {vdd} 4020.2n 0 4520n 0 4520.2n {vdd} 5020n {vdd} 5020.2n 0
++ 5520n 0 5520.2n {vdd} 6020n {vdd} 6020.2n 0 6520n 0 6520.2n {vdd} 7020n {vdd} 7020.2n 0 7520n
++ 0 7520.2n {vdd} 8020n {vdd} 8020.2n 0 8520n 0 8520.2n {vdd} 9020n {vdd} 9020.2n 0 9520n 0
++ 9520.2n {vdd} 10020n {vdd} 10020.2n 0 10520n 0 10520.2n {vdd} 11020n {vdd} 11020.2n 0 11520n 0
++ 11520.2n {vdd} 12020n {vdd} 12020.2n 0 12520n 0 12520.2n {vdd} 13020n {vdd} 13020.2n 0 13520n
++ 0 13520.2n {vdd} 14020n {vdd} 14020.2n 0 14520n 0 14520.2n {vdd} 15020n {vdd} 15020.2n 0
++ 15520n 0 15520.2n {vdd} 16020n {vdd} 16020.2n 0 16520n 0 16520.2n {vdd} 17020n {vdd} 17020.2n
++ 0 17520n 0 17520.2n {vdd} 18020n {vdd} 18020.2n 0 18520n 0 18520.2n {vdd} 19020n {vdd}
++ 19020.2n 0 19520n 0 19520.2n {vdd} 20020n {vdd} 20020.2n 0 20520n 0 20520.2n {vdd})
+vshort short_src 0 pwl(0 {vdd} 11520n {vdd} 11520.2n 0 12520n 0 12520.2n {vdd})
+vcode0 code0_src 0 pwl(0 0 12520n 0 12520.2n {vdd} 13520n {vdd} 13520.2n 0 18520n 0 18520.2n
++ {vdd} 20520n {vdd} 20520.2n 0)
+vcode1 code1_src 0 pwl(0 0 13520n 0 13520.2n {vdd} 14520n {vdd} 14520.2n 0 18520n 0 18520.2n
++ {vdd} 20520n {vdd} 20520.2n 0)
+vcode2 code2_src 0 pwl(0 0 14520n 0 14520.2n {vdd} 15520n {vdd} 15520.2n 0 18520n 0 18520.2n
++ {vdd} 20520n {vdd} 20520.2n 0)
+vcode3 code3_src 0 pwl(0 0 15520n 0 15520.2n {vdd} 16520n {vdd} 16520.2n 0 18520n 0 18520.2n
++ {vdd} 20520n {vdd} 20520.2n 0)
+vcode4 code4_src 0 pwl(0 0 16520n 0 16520.2n {vdd} 17520n {vdd} 17520.2n 0 18520n 0 18520.2n
++ {vdd} 20520n {vdd} 20520.2n 0)
+vcode5 code5_src 0 pwl(0 0 17520n 0 17520.2n {vdd} 18520n {vdd} 18520.2n 0 19520n 0 19520.2n
++ {vdd} 20520n {vdd} 20520.2n 0)
 
 xb_reset int_reset reset_src vdd 0 sg13g2_buf_2
 xb_short short short_src vdd 0 sg13g2_buf_2
@@ -58,74 +56,109 @@ xdut vdd 0 ibias vinp vinn vref clk ph1 y short int_reset dac_enable search
 
 .option method=gear reltol=1e-4
 .save v(xdut.v1p) v(xdut.v1n)
-.tran 5n 31.5u 0 25n uic
+.tran 5n 20500n 0 25n uic
+
+.control
+run
+let v1 = v(xdut.v1p)-v(xdut.v1n)
 
 * v1 in ph1 after the reset opens, and late in ph2 of the one integration
 * (the next reset takes Ci out of the loop in its ph1, so v1 is not held there)
-.meas tran before0 find par('v(xdut.v1p)-v(xdut.v1n)') at=16600n
-.meas tran after0 find par('v(xdut.v1p)-v(xdut.v1n)') at=16980n
-.meas tran before1 find par('v(xdut.v1p)-v(xdut.v1n)') at=17600n
-.meas tran after1 find par('v(xdut.v1p)-v(xdut.v1n)') at=17980n
-.meas tran before2 find par('v(xdut.v1p)-v(xdut.v1n)') at=18600n
-.meas tran after2 find par('v(xdut.v1p)-v(xdut.v1n)') at=18980n
-.meas tran before3 find par('v(xdut.v1p)-v(xdut.v1n)') at=19600n
-.meas tran after3 find par('v(xdut.v1p)-v(xdut.v1n)') at=19980n
-.meas tran before4 find par('v(xdut.v1p)-v(xdut.v1n)') at=20600n
-.meas tran after4 find par('v(xdut.v1p)-v(xdut.v1n)') at=20980n
-.meas tran before5 find par('v(xdut.v1p)-v(xdut.v1n)') at=21600n
-.meas tran after5 find par('v(xdut.v1p)-v(xdut.v1n)') at=21980n
-.meas tran before6 find par('v(xdut.v1p)-v(xdut.v1n)') at=22600n
-.meas tran after6 find par('v(xdut.v1p)-v(xdut.v1n)') at=22980n
-.meas tran before7 find par('v(xdut.v1p)-v(xdut.v1n)') at=23600n
-.meas tran after7 find par('v(xdut.v1p)-v(xdut.v1n)') at=23980n
-.meas tran before8 find par('v(xdut.v1p)-v(xdut.v1n)') at=24600n
-.meas tran after8 find par('v(xdut.v1p)-v(xdut.v1n)') at=24980n
-.meas tran before9 find par('v(xdut.v1p)-v(xdut.v1n)') at=25600n
-.meas tran after9 find par('v(xdut.v1p)-v(xdut.v1n)') at=25980n
-.meas tran before10 find par('v(xdut.v1p)-v(xdut.v1n)') at=26600n
-.meas tran after10 find par('v(xdut.v1p)-v(xdut.v1n)') at=26980n
-.meas tran before11 find par('v(xdut.v1p)-v(xdut.v1n)') at=27600n
-.meas tran after11 find par('v(xdut.v1p)-v(xdut.v1n)') at=27980n
-.meas tran before12 find par('v(xdut.v1p)-v(xdut.v1n)') at=28600n
-.meas tran after12 find par('v(xdut.v1p)-v(xdut.v1n)') at=28980n
-.meas tran before13 find par('v(xdut.v1p)-v(xdut.v1n)') at=29600n
-.meas tran after13 find par('v(xdut.v1p)-v(xdut.v1n)') at=29980n
-.meas tran before14 find par('v(xdut.v1p)-v(xdut.v1n)') at=30600n
-.meas tran after14 find par('v(xdut.v1p)-v(xdut.v1n)') at=30980n
+meas tran settle_before find v1 at=10100n
+meas tran settle_after find v1 at=10480n
+meas tran zero_before find v1 at=11100n
+meas tran zero_after find v1 at=11480n
+meas tran known_before find v1 at=12100n
+meas tran known_after find v1 at=12480n
+meas tran code1_before find v1 at=13100n
+meas tran code1_after find v1 at=13480n
+meas tran code2_before find v1 at=14100n
+meas tran code2_after find v1 at=14480n
+meas tran code4_before find v1 at=15100n
+meas tran code4_after find v1 at=15480n
+meas tran code8_before find v1 at=16100n
+meas tran code8_after find v1 at=16480n
+meas tran code16_before find v1 at=17100n
+meas tran code16_after find v1 at=17480n
+meas tran code32_before find v1 at=18100n
+meas tran code32_after find v1 at=18480n
+meas tran code31_before find v1 at=19100n
+meas tran code31_after find v1 at=19480n
+meas tran code63_before find v1 at=20100n
+meas tran code63_after find v1 at=20480n
 
 * integrator gain per volt of input, from the +4 mV cycle
-.meas tran gain param='((after5-before5)-(after4-before4))/4m'
+let zero = zero_after-zero_before
+let gain = ((known_after-known_before)-zero)/4m
 
 * input-referred level of code 0 and the bit weights, in volts
-.meas tran level0 param='(after4-before4)/gain'
-.meas tran weight0 param='(after6-before6)/gain-level0'
-.meas tran weight1 param='(after7-before7)/gain-level0'
-.meas tran weight2 param='(after8-before8)/gain-level0'
-.meas tran weight3 param='(after9-before9)/gain-level0'
-.meas tran weight4 param='(after10-before10)/gain-level0'
-.meas tran weight5 param='(after11-before11)/gain-level0'
+let level0 = zero/gain
+let weight0 = (code1_after-code1_before)/gain-level0
+let weight1 = (code2_after-code2_before)/gain-level0
+let weight2 = (code4_after-code4_before)/gain-level0
+let weight3 = (code8_after-code8_before)/gain-level0
+let weight4 = (code16_after-code16_before)/gain-level0
+let weight5 = (code32_after-code32_before)/gain-level0
 
 * A carry through t ones steps by weight t less the t weights below it.
-.meas tran carry0 param='abs(weight0)'
-.meas tran carry1 param='abs(weight1-weight0)'
-.meas tran carry2 param='abs(weight2-weight1-weight0)'
-.meas tran carry3 param='abs(weight3-weight2-weight1-weight0)'
-.meas tran carry4 param='abs(weight4-weight3-weight2-weight1-weight0)'
-.meas tran carry5 param='abs(weight5-weight4-weight3-weight2-weight1-weight0)'
-.meas tran step_uv param='1e6*max(max(max(carry0,carry1),max(carry2,carry3)),max(carry4,carry5))'
+let carry0 = abs(weight0)
+let carry1 = abs(weight1-weight0)
+let carry2 = abs(weight2-weight1-weight0)
+let carry3 = abs(weight3-weight2-weight1-weight0)
+let carry4 = abs(weight4-weight3-weight2-weight1-weight0)
+let carry5 = abs(weight5-weight4-weight3-weight2-weight1-weight0)
+let step = 0
+foreach carry carry0 carry1 carry2 carry3 carry4 carry5
+  if $carry gt step
+    let step = $carry
+  end
+end
+let step_uv = 1e6*step
 
 * levels about the midpoint of codes 31 and 32, where the array adds no charge
-.meas tran level31 param='level0+weight0+weight1+weight2+weight3+weight4'
-.meas tran level32 param='level0+weight5'
-.meas tran level63 param='level31+weight5'
-.meas tran midpoint param='(level31+level32)/2'
-.meas tran systematic_uv param='1e6*midpoint'
-.meas tran reach_mv param='1e3*min(level63-midpoint,midpoint-level0)'
-.meas tran span_mv param='reach_mv+0.2'
+let level31 = level0+weight0+weight1+weight2+weight3+weight4
+let level32 = level0+weight5
+let level63 = level31+weight5
+let midpoint = (level31+level32)/2
+let systematic_uv = 1e6*midpoint
+let reach = level63-midpoint
+if midpoint-level0 lt reach
+  let reach = midpoint-level0
+end
+let reach_mv = 1e3*reach
+let span_mv = reach_mv+0.2
 
 * codes 31 and 63 measured directly, as a check on superposition
-.meas tran direct31_uv param='1e6*((after12-before12)/gain-level31)'
-* repeatability: code 0 at the start and at the end
-.meas tran repeat_uv param='1e6*((after14-before14)-(after4-before4))/gain'
-.meas tran direct63_uv param='1e6*((after13-before13)/gain-level63)'
+let direct31_uv = 1e6*((code31_after-code31_before)/gain-level31)
+let direct63_uv = 1e6*((code63_after-code63_before)/gain-level63)
+* code 0 one measurement earlier, to check that the start has settled. level0 enters the MSB carry
+* four times, so it must hold to about 0.01 uV.
+let settle_uv = 1e6*((settle_after-settle_before)-zero)/gain
+
+let weight0_uv = 1e6*weight0
+let weight1_uv = 1e6*weight1
+let weight2_uv = 1e6*weight2
+let weight3_uv = 1e6*weight3
+let weight4_uv = 1e6*weight4
+let weight5_uv = 1e6*weight5
+let level0_mv = 1e3*level0
+print gain
+print level0_mv
+print weight0_uv
+print weight1_uv
+print weight2_uv
+print weight3_uv
+print weight4_uv
+print weight5_uv
+print step_uv
+print systematic_uv
+print reach_mv
+print span_mv
+print direct31_uv
+print direct63_uv
+print settle_uv
+rusage all
+* ngspice in batch mode runs the analysis once more after this block unless it quits here.
+quit
+.endc
 .end
