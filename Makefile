@@ -9,7 +9,7 @@ CELLS := ota1 sc1 ota2 sc2 trim refdiv comp clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists cosim run test plots clean
+.PHONY: all netlists cosim run test plots crossings clean
 
 all: netlists cosim
 
@@ -22,6 +22,17 @@ test: all
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
+	done
+
+# each block's shortest testbenches at the crossings of the ranges, outside CI
+CROSSINGS := ff_lowv_hot ss_lowv_hot ff_lowv_cold ss_bcs_passives ff_wcs_passives
+CROSSING_BENCHES := int1_ac int2_ac int1_step trim startup
+crossings: all
+	rm -f build/crossings.log
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee -a build/crossings.log; \
+	  done; \
 	done
 
 # datasheet plots from a loop testbench record (by default the one `make run` leaves)

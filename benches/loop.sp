@@ -58,6 +58,20 @@ let int_reset = v(xdut.int_reset)
 let vin = v(vinp)-v(vinn)
 let v1 = v(xdut.xmod.v1p)-v(xdut.xmod.v1n)
 let v2 = v(xdut.xmod.v2p)-v(xdut.xmod.v2n)
+
+* common mode and swing of both integrators over the +40 mV run
+let v1_cm = 1000*(v(xdut.xmod.v1p)+v(xdut.xmod.v1n))/2
+let v2_cm = 1000*(v(xdut.xmod.v2p)+v(xdut.xmod.v2n))/2
+let v1_abs = 1000*abs(v1)
+let v2_abs = 1000*abs(v2)
+meas tran v1_cm_avg_mv avg v1_cm from=146.5u to=210.5u
+meas tran v1_cm_min_mv min v1_cm from=146.5u to=210.5u
+meas tran v1_cm_max_mv max v1_cm from=146.5u to=210.5u
+meas tran v2_cm_avg_mv avg v2_cm from=146.5u to=210.5u
+meas tran v2_cm_min_mv min v2_cm from=146.5u to=210.5u
+meas tran v2_cm_max_mv max v2_cm from=146.5u to=210.5u
+meas tran v1_swing_mv max v1_abs from=146.5u to=210.5u
+meas tran v2_swing_mv max v2_abs from=146.5u to=210.5u
 let trim0 = v(trim0)
 let trim1 = v(trim1)
 let trim2 = v(trim2)

@@ -37,6 +37,9 @@ xbbitstream bitstream lbitstream vdd vss sg13g2_buf_1 $ IP pin only
 .model search_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * The bench runner replaces $ROOT with the project root. A deck run by hand must do the same.
-.model search_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/search.vvp"] delay=100p
+* The outputs follow the clock by 2 ns, the clock-to-output delay of the logic. With 100 ps they
+* switched inside the time step that ngspice was taking at the clock edge, and a rejected step
+* then sent Icarus back in time.
+.model search_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/search.vvp"] delay=2n
 
 .ends search_logic
