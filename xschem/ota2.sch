@@ -141,14 +141,14 @@ C {lab_pin.sym} 2820 -430 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 2820 -400 0 1 {name=l80 lab=vdd}
 T {20 uA from the CMFB node, density of ota1} 2870 -450 0 0 0.2 0.2 {}
 T {Compensation} 3200 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 -400 0 0 {name=RzA w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3200 -400 0 0 {name=RzA w=1e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 -430 0 1 {name=l81 lab=o1n}
 C {lab_pin.sym} 3200 -370 0 1 {name=l82 lab=za}
-T {about 6.3 kOhm, zero near the second pole} 3240 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 -400 0 0 {name=RzB w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 9.5 kOhm, zero near the second pole with the output loads} 3240 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 -400 0 0 {name=RzB w=1e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -430 0 1 {name=l83 lab=o1p}
 C {lab_pin.sym} 3600 -370 0 1 {name=l84 lab=zb}
-T {about 6.3 kOhm, zero near the second pole} 3640 -450 0 0 0.2 0.2 {}
+T {about 9.5 kOhm, zero near the second pole with the output loads} 3640 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 -200 0 0 {name=CcA model=cap_cmim w=32.6e-6 l=32.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -230 0 1 {name=l85 lab=za}
 C {lab_pin.sym} 3200 -170 0 1 {name=l86 lab=outp}
@@ -300,3 +300,13 @@ C {sg13g2_pr/cap_cpara.sym} 4800 -200 0 0 {name=Cw7 model=cparasitic C=10f spice
 C {lab_pin.sym} 4800 -230 0 1 {name=l173 lab=cm}
 C {lab_pin.sym} 4800 -170 0 1 {name=l174 lab=vss}
 T {estimate, 100 um of CMFB wire to M7 and M11} 4840 -250 0 0 0.2 0.2 {}
+T {Output load} 6400 -680 0 0 0.2 0.2 {}
+T {The comparator's reset kicks both outputs up by about 0.2 V at slow and 0.37 V at fast within 2 ns, faster than either loop can answer, so only capacitance holds v2 there.} 6400 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6400 -400 0 0 {name=CoA model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6400 -430 0 1 {name=l175 lab=outp}
+C {lab_pin.sym} 6400 -370 0 1 {name=l176 lab=vss}
+T {0.94 pF, halves the kick or better} 6440 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6800 -400 0 0 {name=CoB model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6800 -430 0 1 {name=l177 lab=outn}
+C {lab_pin.sym} 6800 -370 0 1 {name=l178 lab=vss}
+T {0.94 pF, halves the kick or better} 6840 -450 0 0 0.2 0.2 {}
