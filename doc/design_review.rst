@@ -5,7 +5,7 @@ The plan was reviewed before any design work, by readings that each worked concr
 it. Each serious fault below was mended in the plan and is covered by a test or run of the project.
 A second review of the plan added the cases Q1 and Q2. The first whole circuit was then reviewed on
 its landing (C1 to C6), and the plan revised after it was read once more for faults between its
-parts (D1 to D5).
+parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +93,10 @@ parts (D1 to D5).
      - serious
      - The budget is set in device evaluations (iterations times MOS), 1.5e8 for the loop
        testbench, and the rejected steps are to be found and mended in the circuit.
-     - not built yet: the loop testbench prints ngspice's counts (rusage), but the MOS count, the
-       device evaluations and the rows that hold them are listed as pending.
+     - Every testbench prints its iterations, time points, MOS and device evaluations. The loop
+       testbench comes to about 5.6e8, after the MOS count fell from 560 to 430, and three recorded
+       attempts (doc/attempts/loop-cost-*) found no robust setting below that; the budget is
+       listed as unmet.
    * - C2
      - The loop testbench stops at typical with a time step too small, 42 cycles into the loop, so
        no loop row has a figure there.
@@ -107,15 +109,19 @@ parts (D1 to D5).
      - The second integrator's outputs sit about 0.1 V above vref in the loop, so its headroom
        misses the specification's 150 mV at every corner.
      - serious
-     - Not mended yet: the second integrator's common-mode loop, and its swing against the plan's
-       0.35 V.
-     - loop testbench (int2_headroom_mv at every corner), listed as unmet in the pending list.
+     - The common mode of v2 stays on vref. The excursions are the comparator's precharge kicking
+       both outputs up by 190 mV for 3 ns at each strobe's fall. Each OTA2 output carries a
+       0.94 pF cmim load, and Rz went from 6.3 to 9.5 kOhm to keep the phase margin, which halves
+       the kick. The swing away from the kicks is on the plan's 0.35 V.
+     - loop testbench (int2_headroom_mv at every corner, and the common mode and swing of v1 and
+       v2 over the +40 mV run).
    * - C4
      - int1_step, startup and trim cost 6 to 9 CPU-minutes each, and every crossing and planted
        fault aimed at them costs as much again at three corners.
      - moderate
-     - 1.5e7 device evaluations or fewer for each short testbench.
-     - not built yet (listed as pending).
+     - 1.5e7 device evaluations or fewer for each short testbench. The trim testbench went from
+       63 to 41 cycles, and the trim array from 128 to 54 MOS.
+     - their printed counts; still 3e7 to 6e7 a run, listed as unmet.
    * - C5
      - Without mismatch every corner finds code 32, so the search has never met a real offset on
        transistors.
@@ -127,22 +133,26 @@ parts (D1 to D5).
      - The largest trim step has 0.5 to 1.2 uV of margin, and a bit drawn as one instance with m
        shares one mismatch draw, which overstates its spread about sixfold.
      - moderate
-     - Trim bits built from separate unit instances; the spread of the largest step and of the
-       extreme levels over the mismatch samples goes in the datasheet.
-     - not built yet: the model testbench's 40 samples at slow are listed as pending.
+     - Trim bits built from separate unit instances (done: 2^k cap_cmim units a bit, no m=); the
+       spread of the largest step and of the extreme levels over the mismatch samples goes in the
+       datasheet.
+     - model testbench (trim_step_uv, trim_low_mv and trim_high_mv of every sample, 40 samples at
+       slow in CI).
    * - D1
      - The model's inputs (both integrators' DC gain, OTA1's step response and noise, both DAC
        levels) belonged to neither the mismatch work nor the model work.
      - serious
      - The model testbench's block runs list every input of the model.
-     - model testbench, not built yet (listed as pending).
+     - model testbench: the mismatch-bearing runs, a1, a2 and both DAC levels are built; both
+       integrators' DC gain, OTA1's step response and noise are not yet (listed as pending).
    * - D2
      - A seed is not a sample across separate decks, because the kit draws mismatch in netlist
        order, so a model fed from separate block decks would not describe the part calibrated.
      - serious
-     - All block runs of one sample share one ngspice session on one netlist, switched by
-       alterparam and reset.
-     - model testbench, not built yet (listed as pending).
+     - All block runs of one sample share one ngspice session on one netlist. They are one
+       transient, started from an operating point that holds each OTA in unity gain and each
+       common-mode loop at its settled level, so the loops settle once.
+     - model testbench (7e6 device evaluations a sample).
    * - D3
      - The power row had no source for the logic's power.
      - serious
@@ -155,12 +165,46 @@ parts (D1 to D5).
      - serious
      - The budget is recounted at about 140 CPU-minutes, and each block-run session settles the
        CMFB once from initial conditions.
-     - not built yet: the counts of every testbench, with the rows that hold them, are listed as
-       pending.
+     - the counts printed by every testbench; the rows that would hold them are not added while
+       the budgets are unmet (listed as pending).
    * - D5
      - The crossings left out fast process at 1.08 V and 105 C, the one the specification names
        that is not a corner.
      - serious
      - That crossing is run beside the others and the passives against the transistors.
-     - a run of each block's shortest testbench at the crossings, not made yet for this release
-       (listed as pending).
+     - `make crossings` (benches/crossings.toml), run for this release; its figures are in the
+       README.
+   * - E1
+     - The comparator's precharge couples through its 24/2 um input pair and lifts both v2 outputs
+       by 190 mV at slow and 370 mV at fast for about 3 ns, once a cycle, which OTA2's common-mode
+       loop cannot answer.
+     - serious
+     - 0.94 pF on each OTA2 output (C3). The kick is now 88 mV at slow and 139 mV at fast. Taking
+       it out at the source (an input switch or a slower precharge in the comparator) is not done.
+     - loop testbench (int2_headroom_mv and the v2 common mode at every corner).
+   * - E2
+     - The first ph1 after a reset release moves Cs1's bottom plates from vref to the input, and
+       the 4.8 pC that the top plates then draw pulls vcmi, a tap of about 19 kOhm, from 0.30 V to
+       about 0.06 V. The trim taps follow, so trimh - triml is 9% high for three or four cycles.
+     - serious
+     - Not mended yet. The trim testbench measures its weights in that cycle, where the step reads
+       249.4 uV; settled, the block runs read 244.0 uV, for a span of 7.88 mV.
+     - trim testbench and the model testbench's trim weights, side by side; listed as open.
+   * - E3
+     - v1 at a reset release remembers the output before the reset (about 0.4% at fast), and with
+       mismatch its sigma over 40 samples at typical was 0.86 mV against 0.22 mV.
+     - serious
+     - Not mended yet; the vcmi droop of E2 during the reset is the first suspect.
+     - model testbench (v1_release_mv over 40 samples at slow); listed as open.
+   * - E4
+     - The second integrator's offset had a sigma of 0.34 mV over 40 samples at typical, against
+       0.3 mV.
+     - moderate
+     - Not mended yet.
+     - model testbench (int2_offset_mv over 40 samples at slow); listed as open.
+   * - E5
+     - Between the phases both DAC plates of the second integrator sit at vss while Cs2 and Cd2
+       float, and at slow a top plate goes to -0.26 V, which forward-biases the switch junctions.
+     - moderate
+     - Not mended yet.
+     - listed as open; a leakage check at 105 C belongs to the crossings.
