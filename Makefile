@@ -9,7 +9,7 @@ CELLS := ota1 sc1 ota2 sc2 trim refdiv comp clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists cosim run test plots crossings clean
+.PHONY: all netlists cosim layout layout-png run test plots crossings clean
 
 all: netlists cosim
 
@@ -48,6 +48,19 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
+
+# first integrator drawn in Magic; the GDS gets the EXTBlock that Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/ota1.gds build/layout/sc1.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/int1.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1 \
+	  || { tail -20 build/layout/int1.log; exit 1; }
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
+	$(PYTHON) layout/extblock.py $(LAYOUTS)
 
 cosim: build/cosim/search.vvp
 

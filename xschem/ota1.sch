@@ -278,32 +278,3 @@ C {lab_pin.sym} 6420 730 0 1 {name=l162 lab=rnb}
 C {lab_pin.sym} 6420 670 0 1 {name=l163 lab=cm}
 C {lab_pin.sym} 6420 700 0 1 {name=l164 lab=vdd}
 T {PMOS half of the gate, mid-rail at 1.08 V} 6470 650 0 0 0.2 0.2 {}
-T {Estimated wire loads} 4400 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4400 -400 0 0 {name=Cw1 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 4400 -430 0 1 {name=l165 lab=outp}
-C {lab_pin.sym} 4400 -370 0 1 {name=l166 lab=vss}
-T {estimate, 400 um of wire to sc1 and sc2, cap bottom plates} 4440 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4800 -400 0 0 {name=Cw2 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 4800 -430 0 1 {name=l167 lab=outn}
-C {lab_pin.sym} 4800 -370 0 1 {name=l168 lab=vss}
-T {estimate, 400 um of wire to sc1 and sc2, cap bottom plates} 4840 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4400 -200 0 0 {name=Cw3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 4400 -230 0 1 {name=l169 lab=inp}
-C {lab_pin.sym} 4400 -170 0 1 {name=l170 lab=vss}
-T {estimate, 300 um of summing-node wire to sc1} 4440 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4800 -200 0 0 {name=Cw4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 4800 -230 0 1 {name=l171 lab=inn}
-C {lab_pin.sym} 4800 -170 0 1 {name=l172 lab=vss}
-T {estimate, 300 um of summing-node wire to sc1} 4840 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5200 -400 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5200 -430 0 1 {name=l173 lab=o1n}
-C {lab_pin.sym} 5200 -370 0 1 {name=l174 lab=vss}
-T {estimate, 100 um of wire between stages} 5240 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 -400 0 0 {name=Cw6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5600 -430 0 1 {name=l175 lab=o1p}
-C {lab_pin.sym} 5600 -370 0 1 {name=l176 lab=vss}
-T {estimate, 100 um of wire between stages} 5640 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5200 -200 0 0 {name=Cw7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 5200 -230 0 1 {name=l177 lab=cm}
-C {lab_pin.sym} 5200 -170 0 1 {name=l178 lab=vss}
-T {estimate, 200 um of CMFB wire to M7 and M11} 5240 -250 0 0 0.2 0.2 {}

@@ -606,38 +606,6 @@ C {lab_pin.sym} 640 3570 0 1 {name=l425 lab=dn}
 C {lab_pin.sym} 600 3600 0 0 {name=l426 lab=nsel_n}
 C {lab_pin.sym} 640 3630 0 1 {name=l427 lab=vss}
 C {lab_pin.sym} 640 3600 0 1 {name=l428 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 3600 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1040 3570 0 0 {name=l429 lab=sump}
-C {lab_pin.sym} 1040 3630 0 0 {name=l430 lab=vss}
-T {summing node wiring} 1100 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1460 3600 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1460 3570 0 0 {name=l431 lab=sumn}
-C {lab_pin.sym} 1460 3630 0 0 {name=l432 lab=vss}
-T {estimated wire load} 1520 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1880 3600 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1880 3570 0 0 {name=l433 lab=outp}
-C {lab_pin.sym} 1880 3630 0 0 {name=l434 lab=vss}
-T {output wiring to the second integrator} 1940 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 3600 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2300 3570 0 0 {name=l435 lab=outn}
-C {lab_pin.sym} 2300 3630 0 0 {name=l436 lab=vss}
-T {estimated wire load} 2360 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 3800 0 0 {name=CW5 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 3770 0 0 {name=l437 lab=tp}
-C {lab_pin.sym} 200 3830 0 0 {name=l438 lab=vss}
-T {estimated wire load} 260 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 620 3800 0 0 {name=CW6 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 620 3770 0 0 {name=l439 lab=tn}
-C {lab_pin.sym} 620 3830 0 0 {name=l440 lab=vss}
-T {estimated wire load} 680 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 3800 0 0 {name=CW7 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1040 3770 0 0 {name=l441 lab=bp}
-C {lab_pin.sym} 1040 3830 0 0 {name=l442 lab=vss}
-T {input plate wiring} 1100 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1460 3800 0 0 {name=CW8 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1460 3770 0 0 {name=l443 lab=bn}
-C {lab_pin.sym} 1460 3830 0 0 {name=l444 lab=vss}
-T {estimated wire load} 1520 3740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 4000 0 0 {name=MP46 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 4000 0 0 {name=l445 lab=g_in}
 C {lab_pin.sym} 320 4030 0 0 {name=l446 lab=g_inb}
@@ -661,40 +629,3 @@ C {lab_pin.sym} 1580 3970 0 0 {name=l458 lab=g_midb}
 C {lab_pin.sym} 1580 4030 0 0 {name=l459 lab=vss}
 C {lab_pin.sym} 1580 4000 0 0 {name=l460 lab=vss}
 T {gated phases and DAC selects, shared with the second integrator} -160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 4200 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 4170 0 0 {name=l461 lab=g_in}
-C {lab_pin.sym} 200 4230 0 0 {name=l462 lab=vss}
-T {100 um of wire to the second integrator, estimated} 260 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 620 4200 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 620 4170 0 0 {name=l463 lab=g_inb}
-C {lab_pin.sym} 620 4230 0 0 {name=l464 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 4200 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1040 4170 0 0 {name=l465 lab=g_mid}
-C {lab_pin.sym} 1040 4230 0 0 {name=l466 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1460 4200 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1460 4170 0 0 {name=l467 lab=g_midb}
-C {lab_pin.sym} 1460 4230 0 0 {name=l468 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 4200 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1880 4170 0 0 {name=l469 lab=g_rref}
-C {lab_pin.sym} 1880 4230 0 0 {name=l470 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 4200 0 0 {name=CW14 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2300 4170 0 0 {name=l471 lab=g_rrefb}
-C {lab_pin.sym} 2300 4230 0 0 {name=l472 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 4400 0 0 {name=CW15 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 4370 0 0 {name=l473 lab=g_rout}
-C {lab_pin.sym} 200 4430 0 0 {name=l474 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 620 4400 0 0 {name=CW16 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 620 4370 0 0 {name=l475 lab=g_routb}
-C {lab_pin.sym} 620 4430 0 0 {name=l476 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 4400 0 0 {name=CW17 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1040 4370 0 0 {name=l477 lab=sel_p}
-C {lab_pin.sym} 1040 4430 0 0 {name=l478 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1460 4400 0 0 {name=CW18 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1460 4370 0 0 {name=l479 lab=nsel_p}
-C {lab_pin.sym} 1460 4430 0 0 {name=l480 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 4400 0 0 {name=CW19 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1880 4370 0 0 {name=l481 lab=sel_n}
-C {lab_pin.sym} 1880 4430 0 0 {name=l482 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 4400 0 0 {name=CW20 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2300 4370 0 0 {name=l483 lab=nsel_n}
-C {lab_pin.sym} 2300 4430 0 0 {name=l484 lab=vss}

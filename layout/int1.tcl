@@ -1,0 +1,455 @@
+# First integrator layout: ota1 and sc1 from the kit's Magic device generators.
+#
+# Devices sit in rows. Every source and drain stripe, resistor top end and MIM top plate
+# leaves upward on Metal2, every gate bar, bulk ring, resistor bottom end and MIM bottom plate
+# leaves downward. Each stub ends with a Via2 on its net's own Metal3 track in the channel
+# between rows, and every track meets its net's Metal4 spine right of the rows. Tracks of
+# upward stubs lie below those of downward stubs, so stubs never overlap.
+
+set build [file normalize build/layout]
+set cells $build/cells
+file mkdir $cells
+
+set stub_width 0.28
+set track_pitch 0.8
+set device_gap 2.0
+set row_margin 2.0
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# read a generated cell back for its labels and contact rectangles
+proc read_cell {def} {
+    global cells
+    cellname filepath $def $cells
+    writeall force $def
+    set handle [open $cells/$def.mag]
+    set text [read $handle]
+    close $handle
+    set scale 0.01
+    if {[string match "*magscale 1 2*" $text]} {set scale 0.005}
+    set layer ""
+    set rects {}
+    set labels {}
+    set fixed {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend rects [list $layer [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        } elseif {[regexp {^rlabel (\S+) (\S+) (\S+) \S+ \S+ \S+ (\S+)} $line -> lay x y name]} {
+            lappend labels [list $name $lay [expr {$x * $scale}] [expr {$y * $scale}]]
+        } elseif {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            set fixed [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    return [list $rects $labels $fixed]
+}
+
+proc containing {rects layer x y} {
+    foreach r $rects {
+        lassign $r lay x1 y1 x2 y2
+        if {$lay eq $layer && $x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
+            return [list $x1 $y1 $x2 $y2]
+        }
+    }
+    error "no $layer under $x $y"
+}
+
+# stubs collected for the channels: {net x y} each, keyed by row
+proc stub {direction row net x y} {
+    global stubs
+    lappend stubs($direction,$row) [list $net $x $y]
+}
+
+# Metal2 landing on a Metal1 point
+proc via1_up {x y} {
+    global stub_width
+    square metal1 $x $y 0.3
+    square via1 $x $y 0.2
+    rect metal2 [expr {$x - $stub_width / 2}] [expr {$y - 0.15}] \
+        [expr {$x + $stub_width / 2}] [expr {$y + 0.15}]
+}
+
+# Metal2 landing on a Metal5 point, through Metal3 and Metal4 pads
+proc stack_m5 {x y} {
+    square metal5 $x $y 0.5
+    square via4 $x $y 0.2
+    square metal4 $x $y 0.4
+    square via3 $x $y 0.2
+    square metal3 $x $y 0.4
+    square via2 $x $y 0.2
+    square metal2 $x $y 0.4
+}
+
+# place one device with its fixed box's lower left corner at x y; pins maps terminal to net
+proc place {row name device x y pins args} {
+    global extent
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::$device $name {*}$args
+    set def [instance list celldef $name]
+    lassign [read_cell $def] rects labels fixed
+    lassign $fixed fx1 fy1 fx2 fy2
+    set ox [expr {$x - $fx1}]
+    set oy [expr {$y - $fy1}]
+    set top [expr {$y + $fy2 - $fy1}]
+    set bottom $y
+    set gates {}
+
+    # source and drain stripes alternate from the left, drain first; the generator labels
+    # all but the last
+    set stripes {}
+    foreach r $rects {
+        lassign $r lay c1 c2 c3 c4
+        if {$lay in {ndiffc pdiffc}} {lappend stripes [list $c1 $c2 $c3 $c4]}
+    }
+    set index 0
+    foreach stripe [lsort -real -index 0 $stripes] {
+        lassign $stripe c1 c2 c3 c4
+        set net [dict get $pins [expr {$index % 2 ? "S" : "D"}]]
+        set px [expr {$ox + ($c1 + $c3) / 2}]
+        set span [expr {$c4 - $c2}]
+        set inset [expr {min(0.05, ($span - 0.2) / 2)}]
+        set vy [expr {$oy + $c4 - $inset - 0.1}]
+        square via1 $px $vy 0.2
+        rect metal2 [expr {$px - 0.14}] [expr {$vy - 0.15}] [expr {$px + 0.14}] $vy
+        stub up $row $net $px $vy
+        incr index
+    }
+
+    foreach label $labels {
+        lassign $label term layer lx ly
+        set px [expr {$ox + $lx}]
+        set py [expr {$oy + $ly}]
+        set key [string trimright $term 0123456789]
+        if {$key eq "D" || $key eq "S"} {
+            continue
+        } elseif {$key eq "G"} {
+            foreach r $rects {
+                lassign $r lay c1 c2 c3 c4
+                if {$lay ne "polycont" || $lx < $c1 || $lx > $c3} continue
+                lappend gates [list [expr {$ox + $c1}] [expr {$ox + $c3}] [expr {$oy + ($c2 + $c4) / 2}]]
+            }
+        } elseif {$key eq "B"} {
+            set net [dict get $pins B]
+            set cx [expr {$ox + $fx1}]
+            set cy [expr {$oy + $fy1}]
+            via1_up $cx $cy
+            stub down $row $net $cx $cy
+        } elseif {$term eq "R1"} {
+            set net [dict get $pins R1]
+            rect metal2 [expr {$px - 0.14}] [expr {$py - 0.15}] [expr {$px + 0.14}] [expr {$py + 0.15}]
+            stub up $row $net $px $py
+        } elseif {$term eq "R2"} {
+            set net [dict get $pins R2]
+            rect metal2 [expr {$px - 0.14}] [expr {$py - 0.15}] [expr {$px + 0.14}] [expr {$py + 0.15}]
+            stub down $row $net $px $py
+        } elseif {$term eq "C1"} {
+            # top plate: TopMetal1 tab up past the bottom plate, TopVia1 down to Metal5
+            set net [dict get $pins C1]
+            set ty [expr {$oy + $fy2 + 1.6}]
+            rect metal6 [expr {$px - 1.0}] [expr {$oy + $fy2 - 2.0}] [expr {$px + 1.0}] [expr {$ty + 1.0}]
+            square via5 $px $ty 0.62
+            square metal5 $px $ty 1.0
+            stack_m5 $px $ty
+            stub up $row $net $px $ty
+            set top [expr {$ty + 1.0}]
+        } elseif {$term eq "C2"} {
+            set net [dict get $pins C2]
+            set cx [expr {$ox + ($fx1 + $fx2) / 2}]
+            set ty [expr {$oy + $fy1 - 1.0}]
+            rect metal5 [expr {$cx - 0.5}] [expr {$oy + $fy1 + 0.2}] [expr {$cx + 0.5}] [expr {$ty - 0.25}]
+            stack_m5 $cx $ty
+            stub down $row $net $cx $ty
+            set bottom [expr {$ty - 0.25}]
+        }
+    }
+
+    # gates: a Metal1 bar along each row of gate contacts; the lower one gets vias and a
+    # Metal2 bar, left downward from its middle
+    if {[llength $gates] > 0} {
+        set rows_y {}
+        foreach g $gates {lappend rows_y [lindex $g 2]}
+        foreach gy [lsort -unique -real $rows_y] {
+            set x1 1e9
+            set x2 -1e9
+            set centres {}
+            foreach g $gates {
+                lassign $g c1 c3 y
+                if {abs($y - $gy) > 0.01} continue
+                set x1 [expr {min($x1, $c1)}]
+                set x2 [expr {max($x2, $c3)}]
+                lappend centres [expr {($c1 + $c3) / 2}]
+                if {$gy < $oy} {
+                    set half [expr {max(($c3 - $c1) / 2, 0.1)}]
+                    set cx [expr {($c1 + $c3) / 2}]
+                    rect via1 [expr {$cx - $half}] [expr {$gy - 0.1}] [expr {$cx + $half}] [expr {$gy + 0.1}]
+                }
+            }
+            set middle [expr {($x1 + $x2) / 2}]
+            set bar1 [expr {min($x1 - 0.05, $middle - 0.25)}]
+            set bar2 [expr {max($x2 + 0.05, $middle + 0.25)}]
+            rect metal1 $bar1 [expr {$gy - 0.105}] $bar2 [expr {$gy + 0.105}]
+            if {$gy < $oy} {
+                rect metal2 $bar1 [expr {$gy - 0.145}] $bar2 [expr {$gy + 0.145}]
+                set centres [lsort -real $centres]
+                stub down $row [dict get $pins G] [lindex $centres [expr {[llength $centres] / 2}]] $gy
+            }
+        }
+    }
+
+    lappend extent($row) [list $x $bottom [expr {$x + $fx2 - $fx1}] $top]
+    return [expr {$x + $fx2 - $fx1}]
+}
+
+# MOS parameters for the generator: per-finger width, gates from below, own vias
+proc mos {w l nf} {
+    return [list w $w l $l nf $nf m 1 guard 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
+}
+
+# a row of devices from left to right: {name device pins params} each
+proc row {row y devices} {
+    global device_gap
+    set x 0
+    foreach device $devices {
+        lassign $device name kind pins params
+        set right [place $row $name $kind $x $y $pins {*}$params]
+        set x [expr {$right + $device_gap}]
+    }
+}
+
+proc row_span {row} {
+    global extent
+    set low 1e9
+    set high -1e9
+    set right -1e9
+    foreach e $extent($row) {
+        lassign $e x1 y1 x2 y2
+        set low [expr {min($low, $y1 - 0.6)}]
+        set high [expr {max($high, $y2 + 0.6)}]
+        set right [expr {max($right, $x2)}]
+    }
+    return [list $low $high $right]
+}
+
+proc stub_nets {direction row} {
+    global stubs
+    set nets {}
+    if {[info exists stubs($direction,$row)]} {
+        foreach s $stubs($direction,$row) {lappend nets [lindex $s 0]}
+    }
+    return [lsort -unique $nets]
+}
+
+# Build a cell from rows given bottom to top; rows are placed once the channel below is sized.
+proc build {cell rows ports} {
+    global stubs extent track_pitch row_margin stub_width
+    array unset stubs
+    array unset extent
+    load $cell
+
+    set nrows [llength $rows]
+    set y 0
+    set tracks {}
+    set right 0
+    for {set k 0} {$k < $nrows} {incr k} {
+        row $k $y [lindex $rows $k]
+        lassign [row_span $k] low high row_right
+        set right [expr {max($right, $row_right)}]
+        if {$k == 0} {
+            # channel below the first row
+            set down [stub_nets down 0]
+            set base [expr {$low - $row_margin - [llength $down] * $track_pitch}]
+            set index 0
+            foreach net $down {
+                lappend tracks [list $net [expr {$base + $index * $track_pitch}] down 0]
+                incr index
+            }
+        }
+        # channel above this row: upward stubs of this row, then downward ones of the next
+        set up [stub_nets up $k]
+        set index 0
+        set base [expr {$high + $row_margin}]
+        foreach net $up {
+            lappend tracks [list $net [expr {$base + $index * $track_pitch}] up $k]
+            incr index
+        }
+        set next [expr {$k + 1}]
+        if {$next < $nrows} {
+            # downward stubs of the next row are known only once it is drawn, so draw it
+            # on a scratch cell first to collect its nets
+            set down [lindex $rows $next]
+            set down_nets {}
+            foreach device $down {
+                lassign $device name kind pins
+                foreach {term net} $pins {
+                    if {$term in {G B R2 C2}} {lappend down_nets $net}
+                }
+            }
+            set down_nets [lsort -unique $down_nets]
+            set base [expr {$base + [llength $up] * $track_pitch + 1.2}]
+            set index 0
+            foreach net $down_nets {
+                lappend tracks [list $net [expr {$base + $index * $track_pitch}] down $next]
+                incr index
+            }
+            set y [expr {$base + [llength $down_nets] * $track_pitch + $row_margin + 1.0}]
+        }
+    }
+
+    # spines right of the rows, one per net
+    set nets {}
+    foreach t $tracks {lappend nets [lindex $t 0]}
+    set nets [lsort -unique $nets]
+    set spine_x [expr {$right + 3.0}]
+    foreach net $nets {
+        set spine($net) $spine_x
+        set spine_x [expr {$spine_x + $track_pitch}]
+    }
+
+    foreach t $tracks {
+        lassign $t net ty direction k
+        set left 1e9
+        set found 0
+        if {[info exists stubs($direction,$k)]} {
+            foreach s $stubs($direction,$k) {
+                lassign $s snet sx sy
+                if {$snet ne $net} continue
+                set found 1
+                set left [expr {min($left, $sx)}]
+                if {$direction eq "up"} {
+                    rect metal2 [expr {$sx - $stub_width / 2}] $sy [expr {$sx + $stub_width / 2}] [expr {$ty + 0.2}]
+                } else {
+                    rect metal2 [expr {$sx - $stub_width / 2}] [expr {$ty - 0.2}] [expr {$sx + $stub_width / 2}] $sy
+                }
+                square via2 $sx $ty 0.2
+            }
+        }
+        if {!$found} continue
+        set sx $spine($net)
+        rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.15}] [expr {$sx + 0.2}] [expr {$ty + 0.15}]
+        square via3 $sx $ty 0.2
+        lappend span($net) $ty
+    }
+
+    set index 1
+    foreach net $ports {
+        if {![info exists span($net)]} {error "port $net has no wire"}
+    }
+    foreach net $nets {
+        set ys [lsort -real $span($net)]
+        set sx $spine($net)
+        rect metal4 [expr {$sx - 0.15}] [expr {[lindex $ys 0] - 0.3}] [expr {$sx + 0.15}] [expr {[lindex $ys end] + 0.3}]
+        if {$net in $ports} {
+            set ly [lindex $ys 0]
+            box values [snap [expr {$sx - 0.15}]] [snap [expr {$ly - 0.15}]] [snap [expr {$sx + 0.15}]] [snap [expr {$ly + 0.15}]]
+            label $net c metal4
+            select area label
+            port make [expr {[lsearch $ports $net] + 1}]
+            select clear
+        }
+    }
+    select top cell
+}
+
+proc write_cell {cell} {
+    global build
+    load $cell
+    select top cell
+    cellname filepath $cell $build
+    writeall force $cell
+    gds write $build/$cell.gds
+}
+
+# ota1
+
+proc nmos_pins {d g s} {return [list D $d G $g S $s B vss]}
+proc pmos_pins {d g s {b vdd}} {return [list D $d G $g S $s B $b]}
+proc dummy {net} {return [list D $net G $net S $net B $net]}
+
+set pair {}
+set index 0
+foreach side {A B B A A B B A A B B A A B B A A B B A} {
+    if {$side eq "A"} {set pins [pmos_pins o1n inp tail tail]} else {set pins [pmos_pins o1p inn tail tail]}
+    lappend pair [list M1${side}_$index sg13_lv_pmos $pins [mos 10 1 7]]
+    incr index
+}
+set pair [linsert $pair 0 [list M1D_left sg13_lv_pmos [dummy vdd] [mos 10 1 1]]]
+lappend pair [list M1D_right sg13_lv_pmos [dummy vdd] [mos 10 1 1]]
+
+set loads [list \
+    [list M3D_left sg13_lv_nmos [dummy vss] [mos 10 7.5 1]] \
+    [list M3A_0 sg13_lv_nmos [nmos_pins o1n vbn vss] [mos 10 7.5 3]] \
+    [list M3B_0 sg13_lv_nmos [nmos_pins o1p vbn vss] [mos 10 7.5 3]] \
+    [list M4A_0 sg13_lv_nmos [nmos_pins o1n vc vss] [mos 10 7.5 3]] \
+    [list M4B_0 sg13_lv_nmos [nmos_pins o1p vc vss] [mos 10 7.5 3]] \
+    [list M4B_1 sg13_lv_nmos [nmos_pins o1p vc vss] [mos 10 7.5 3]] \
+    [list M4A_1 sg13_lv_nmos [nmos_pins o1n vc vss] [mos 10 7.5 3]] \
+    [list M3B_1 sg13_lv_nmos [nmos_pins o1p vbn vss] [mos 10 7.5 3]] \
+    [list M3A_1 sg13_lv_nmos [nmos_pins o1n vbn vss] [mos 10 7.5 3]] \
+    [list M3D_right sg13_lv_nmos [dummy vss] [mos 10 7.5 1]] \
+    [list Md sg13_lv_nmos [nmos_pins vc vc vss] [mos 10 7.5 3]] \
+]
+set bias [list \
+    [list Mcb sg13_lv_nmos [nmos_pins ibias ibias vbn] [mos 10 2 4]] \
+    [list Mcm sg13_lv_nmos [nmos_pins vbp ibias bc] [mos 10 2 4]] \
+    [list Mnb sg13_lv_nmos [nmos_pins vbn vbn vss] [mos 10 7.5 3]] \
+    [list Mnm sg13_lv_nmos [nmos_pins bc vbn vss] [mos 10 7.5 3]] \
+]
+
+set switches_n {}
+set switches_p {}
+foreach {name a gate b} {1 rpa ph1 vocm 2 rpb ph1 vbp 3 rpa ph2 outp 4 rpb ph2 cm
+                         5 rna ph1 vocm 6 rnb ph1 vbp 7 rna ph2 outn 8 rnb ph2 cm} {
+    lappend switches_n [list MS${name}N sg13_lv_nmos [nmos_pins $a $gate $b] [mos 1 0.13 1]]
+    set gateb [string map {ph1 ph1b ph2 ph2b} $gate]
+    lappend switches_p [list MS${name}P sg13_lv_pmos [pmos_pins $a $gateb $b] [mos 2 0.13 1]]
+}
+
+set second [concat \
+    [list [list M5A sg13_lv_nmos [nmos_pins c2p o1n vss] [mos 10 1 3]]] \
+    [list [list M6A sg13_lv_nmos [nmos_pins outp ibias c2p] [mos 10 0.5 6]]] \
+    $switches_n \
+    [list [list M6B sg13_lv_nmos [nmos_pins outn ibias c2n] [mos 10 0.5 6]]] \
+    [list [list M5B sg13_lv_nmos [nmos_pins c2n o1p vss] [mos 10 1 3]]] \
+]
+set upper [concat \
+    [list [list M7A sg13_lv_pmos [pmos_pins outp cm vdd] [mos 10 2 24]]] \
+    [list [list Mt sg13_lv_pmos [pmos_pins tail vbp vdd] [mos 10 2 32]]] \
+    [list [list Mpb sg13_lv_pmos [pmos_pins vbp vbp vdd] [mos 10 2 4]]] \
+    [list [list Mpo sg13_lv_pmos [pmos_pins ibout vbp vdd] [mos 10 2 4]]] \
+    [list [list M11 sg13_lv_pmos [pmos_pins vc cm vdd] [mos 10 2 4]]] \
+    $switches_p \
+    [list [list M7B sg13_lv_pmos [pmos_pins outn cm vdd] [mos 10 2 24]]] \
+]
+
+proc mim {size} {return [list w $size l $size wmax $size lmax $size]}
+set caps [list \
+    [list CsA cap_cmim [list C1 cm C2 outp] [mim 11.4]] \
+    [list CrA cap_cmim [list C1 rpb C2 rpa] [mim 11.4]] \
+    [list RzA rppd [list R1 o1n R2 za B vss] [list w 1 l 12 bar 0]] \
+    [list CcA cap_cmim [list C1 za C2 outp] [mim 40]] \
+    [list CcB cap_cmim [list C1 zb C2 outn] [mim 40]] \
+    [list RzB rppd [list R1 o1p R2 zb B vss] [list w 1 l 12 bar 0]] \
+    [list CrB cap_cmim [list C1 rnb C2 rna] [mim 11.4]] \
+    [list CsB cap_cmim [list C1 cm C2 outn] [mim 11.4]] \
+]
+
+build ota1 [list [concat $bias $loads] $second $pair $upper $caps] \
+    {vdd vss ibias ibout inp inn outp outn vocm ph1 ph1b ph2 ph2b}
+write_cell ota1
+
+quit -noprompt
