@@ -102,6 +102,17 @@ proc place {row name device x y pins args} {
     magic::gencell sg13g2::$device $name {*}$args
     set def [instance list celldef $name]
     lassign [read_cell $def] rects labels fixed
+    set bare [expr {[llength $fixed] == 0}]
+    if {$bare} {
+        # no guard ring: the generator aligns the paint's own box
+        set fixed {1e9 1e9 -1e9 -1e9}
+        foreach r $rects {
+            lassign $r lay c1 c2 c3 c4
+            if {$lay eq "checkpaint"} continue
+            set fixed [list [expr {min([lindex $fixed 0], $c1)}] [expr {min([lindex $fixed 1], $c2)}] \
+                [expr {max([lindex $fixed 2], $c3)}] [expr {max([lindex $fixed 3], $c4)}]]
+        }
+    }
     lassign $fixed fx1 fy1 fx2 fy2
     set ox [expr {$x - $fx1}]
     set oy [expr {$y - $fy1}]
@@ -121,13 +132,49 @@ proc place {row name device x y pins args} {
         lassign $stripe c1 c2 c3 c4
         set net [dict get $pins [expr {$index % 2 ? "S" : "D"}]]
         set px [expr {$ox + ($c1 + $c3) / 2}]
-        set span [expr {$c4 - $c2}]
-        set inset [expr {min(0.05, ($span - 0.2) / 2)}]
-        set vy [expr {$oy + $c4 - $inset - 0.1}]
+        if {$bare} {
+            # short stripe: Metal1 runs up past the diffusion to its via
+            set vy [expr {$oy + $c4 + 0.3}]
+            rect metal1 [expr {$px - 0.15}] [expr {$oy + $c2}] [expr {$px + 0.15}] [expr {$vy + 0.15}]
+        } else {
+            set span [expr {$c4 - $c2}]
+            set inset [expr {min(0.05, ($span - 0.2) / 2)}]
+            set vy [expr {$oy + $c4 - $inset - 0.1}]
+        }
         square via1 $px $vy 0.2
         rect metal2 [expr {$px - 0.14}] [expr {$vy - 0.15}] [expr {$px + 0.14}] $vy
         stub up $row $net $px $vy
         incr index
+    }
+
+    if {$bare} {
+        # gate strap down to its via, and a bulk tap left of the device
+        foreach r $rects {
+            lassign $r lay c1 c2 c3 c4
+            if {$lay ne "polycont"} continue
+            set gx [expr {$ox + ($c1 + $c3) / 2}]
+            set gy [expr {$oy + $c2 - 0.3}]
+            rect metal1 [expr {$gx - 0.15}] [expr {$oy + $c4}] [expr {$gx + 0.15}] [expr {$gy - 0.15}]
+            via1_up $gx $gy
+            stub down $row [dict get $pins G] $gx $gy
+        }
+        set tx [expr {$ox + $fx1 - 0.7}]
+        set ty [expr {$oy + ($fy1 + $fy2) / 2}]
+        if {$device eq "sg13_lv_pmos"} {
+            rect nwell [expr {$tx - 0.6}] [expr {$oy + $fy1 - 0.3}] [expr {$ox + $fx2 + 0.3}] [expr {$oy + $fy2 + 0.3}]
+            square nsubdiff $tx $ty 0.5
+            square nsubdiffcont $tx $ty 0.16
+        } else {
+            square psubdiff $tx $ty 0.5
+            square psubdiffcont $tx $ty 0.16
+        }
+        square metal1 $tx $ty 0.32
+        via1_up $tx $ty
+        stub down $row [dict get $pins B] $tx $ty
+        set x [expr {$x - 1.2}]
+        set bottom [expr {$oy + $fy1 - 0.8}]
+        lappend extent($row) [list $x $bottom [expr {$x + 1.2 + $fx2 - $fx1}] $top]
+        return [expr {$x + 1.2 + $fx2 - $fx1}]
     }
 
     foreach label $labels {
@@ -190,14 +237,16 @@ proc place {row name device x y pins args} {
             foreach g $gates {
                 lassign $g c1 c3 y
                 if {abs($y - $gy) > 0.01} continue
-                set x1 [expr {min($x1, $c1)}]
-                set x2 [expr {max($x2, $c3)}]
-                lappend centres [expr {($c1 + $c3) / 2}]
+                set cx [expr {($c1 + $c3) / 2}]
+                lappend centres $cx
                 if {$gy < $oy} {
                     set half [expr {max(($c3 - $c1) / 2, 0.1)}]
-                    set cx [expr {($c1 + $c3) / 2}]
                     rect via1 [expr {$cx - $half}] [expr {$gy - 0.1}] [expr {$cx + $half}] [expr {$gy + 0.1}]
+                    set c1 [expr {min($c1, $cx - $half)}]
+                    set c3 [expr {max($c3, $cx + $half)}]
                 }
+                set x1 [expr {min($x1, $c1)}]
+                set x2 [expr {max($x2, $c3)}]
             }
             set middle [expr {($x1 + $x2) / 2}]
             set bar1 [expr {min($x1 - 0.05, $middle - 0.25)}]
@@ -345,9 +394,14 @@ proc build {cell rows ports} {
         lappend span($net) $ty
     }
 
-    set index 1
+    # a port that no device uses still gets its labelled pad
     foreach net $ports {
-        if {![info exists span($net)]} {error "port $net has no wire"}
+        if {![info exists span($net)]} {
+            set spine($net) $spine_x
+            set span($net) [list 0]
+            lappend nets $net
+            set spine_x [expr {$spine_x + $track_pitch}]
+        }
     }
     foreach net $nets {
         set ys [lsort -real $span($net)]
@@ -451,5 +505,126 @@ set caps [list \
 build ota1 [list [concat $bias $loads] $second $pair $upper $caps] \
     {vdd vss ibias ibout inp inn outp outn vocm ph1 ph1b ph2 ph2b}
 write_cell ota1
+
+# sc1
+
+# switches and gate logic: name, n or p, drain, gate, source, finger width, length, fingers
+proc switch_row {table} {
+    set devices {}
+    foreach {name kind d g s w l nf} $table {
+        if {$kind eq "n" && $w < 1} {
+            # too short for a via between the ring's gate contacts: no ring, own tap
+            set params [list w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+            lappend devices [list $name sg13_lv_nmos [nmos_pins $d $g $s] $params]
+        } elseif {$kind eq "n"} {
+            lappend devices [list $name sg13_lv_nmos [nmos_pins $d $g $s] [mos $w $l $nf]]
+        } else {
+            lappend devices [list $name sg13_lv_pmos [pmos_pins $d $g $s] [mos $w $l $nf]]
+        }
+    }
+    return $devices
+}
+
+set logic_n [switch_row {
+    MN5 n g_inp ph1b vss 0.3 0.13 1   MN6 n g_inp short vss 0.3 0.13 1   MN7 n g_inp int_reset vss 0.3 0.13 1
+    MN8 n shortb short vss 0.3 0.13 1   MN9 n resetb int_reset vss 0.3 0.13 1
+    MN10 n g_shp ph1b vss 0.3 0.13 1   MN11 n g_shp shortb vss 0.3 0.13 1   MN12 n g_shp int_reset vss 0.3 0.13 1
+    MN13 n g_in ph1b vss 0.3 0.13 1   MN14 n g_in int_reset vss 0.3 0.13 1
+    MN60 n g_inb g_in vss 0.3 0.13 1
+    MN15 n g_mid ph2b vss 0.3 0.13 1   MN16 n g_mid int_reset vss 0.3 0.13 1
+    MN61 n g_midb g_mid vss 0.3 0.13 1
+    MN21 n g_rref ph1b vss 0.3 0.13 1   MN22 n g_rref resetb vss 0.3 0.13 1
+    MN23 n g_rrefb g_rref vss 0.3 0.13 1
+    MN24 n g_rout ph2b vss 0.3 0.13 1   MN25 n g_rout resetb vss 0.3 0.13 1
+    MN26 n g_routb g_rout vss 0.3 0.13 1
+    MN39 n yb y vss 0.3 0.13 1
+    MN40 n na_p g_in na_p_u 0.6 0.13 1   MN41 n na_p_u yb vss 0.6 0.13 1
+    MN42 n na_p g_mid na_p_v 0.6 0.13 1   MN43 n na_p_v y vss 0.6 0.13 1
+    MN44 n a_p na_p vss 0.3 0.13 1
+    MN45 n nsel_p dac_enable nsel_p_x 0.6 0.13 1   MN46 n nsel_p_x a_p vss 0.6 0.13 1
+    MN47 n sel_p nsel_p vss 0.3 0.13 1
+    MN48 n na_n g_in na_n_u 0.6 0.13 1   MN49 n na_n_u y vss 0.6 0.13 1
+    MN50 n na_n g_mid na_n_v 0.6 0.13 1   MN51 n na_n_v yb vss 0.6 0.13 1
+    MN52 n a_n na_n vss 0.3 0.13 1
+    MN53 n nsel_n dac_enable nsel_n_x 0.6 0.13 1   MN54 n nsel_n_x a_n vss 0.6 0.13 1
+    MN55 n sel_n nsel_n vss 0.3 0.13 1
+}]
+
+set logic_p [switch_row {
+    MP1 p g_inp_x1 ph1b vdd 1.8 0.13 1   MP2 p g_inp_x2 short g_inp_x1 1.8 0.13 1
+    MP3 p g_inp int_reset g_inp_x2 1.8 0.13 1
+    MP4 p shortb short vdd 0.6 0.13 1   MP5 p resetb int_reset vdd 0.6 0.13 1
+    MP6 p g_shp_x1 ph1b vdd 1.8 0.13 1   MP7 p g_shp_x2 shortb g_shp_x1 1.8 0.13 1
+    MP8 p g_shp int_reset g_shp_x2 1.8 0.13 1
+    MP9 p g_in_x ph1b vdd 1.2 0.13 1   MP10 p g_in int_reset g_in_x 1.2 0.13 1
+    MP46 p g_inb g_in vdd 0.6 0.13 1
+    MP11 p g_mid_x ph2b vdd 1.2 0.13 1   MP12 p g_mid int_reset g_mid_x 1.2 0.13 1
+    MP47 p g_midb g_mid vdd 0.6 0.13 1
+    MP13 p g_rref_x ph1b vdd 1.2 0.13 1   MP14 p g_rref resetb g_rref_x 1.2 0.13 1
+    MP15 p g_rrefb g_rref vdd 0.6 0.13 1
+    MP16 p g_rout_x ph2b vdd 1.2 0.13 1   MP17 p g_rout resetb g_rout_x 1.2 0.13 1
+    MP18 p g_routb g_rout vdd 0.6 0.13 1
+    MP27 p yb y vdd 0.6 0.13 1
+    MP28 p na_p_x g_in vdd 1.2 0.13 1   MP29 p na_p_x yb vdd 1.2 0.13 1
+    MP30 p na_p g_mid na_p_x 1.2 0.13 1   MP31 p na_p y na_p_x 1.2 0.13 1
+    MP32 p a_p na_p vdd 0.6 0.13 1
+    MP33 p nsel_p dac_enable vdd 0.6 0.13 1   MP34 p nsel_p a_p vdd 0.6 0.13 1
+    MP35 p sel_p nsel_p vdd 0.6 0.13 1
+    MP36 p na_n_x g_in vdd 1.2 0.13 1   MP37 p na_n_x y vdd 1.2 0.13 1
+    MP38 p na_n g_mid na_n_x 1.2 0.13 1   MP39 p na_n yb na_n_x 1.2 0.13 1
+    MP40 p a_n na_n vdd 0.6 0.13 1
+    MP41 p nsel_n dac_enable vdd 0.6 0.13 1   MP42 p nsel_n a_n vdd 0.6 0.13 1
+    MP43 p sel_n nsel_n vdd 0.6 0.13 1
+}]
+
+# signal switches, the two sides mirrored about the middle
+set switches_n [switch_row {
+    MN17 n bp g_inp vinp 4 0.13 2   MN18 n bp g_shp vinn 4 0.13 2   MN35 n bp g_rref vref 3 0.13 2
+    MN37 n bp g_rout outp 3 0.13 2   MN56 n dp sel_p vref 2 0.13 1   MN57 n dp nsel_p vss 1 0.13 1
+    MN1 n tp ph1e vcmi 2 0.13 2   MN3 n tp ph2e sump 2.5 0.13 4   MN31 n cap g_rref vcmi 4 0.13 1
+    MN27 n cap g_rrefb sump 5 0.13 4   MN29 n cbp g_rrefb outp 5 0.13 2   MN33 n cbp g_rref vref 4 0.13 1
+    MN20 n bp g_mid bn 2.5 0.13 4
+    MN34 n cbn g_rref vref 4 0.13 1   MN30 n cbn g_rrefb outn 5 0.13 2   MN28 n can g_rrefb sumn 5 0.13 4
+    MN32 n can g_rref vcmi 4 0.13 1   MN4 n tn ph2e sumn 2.5 0.13 4   MN2 n tn ph1e vcmi 2 0.13 2
+    MN59 n dn nsel_n vss 1 0.13 1   MN58 n dn sel_n vref 2 0.13 1   MN38 n bn g_rout outn 3 0.13 2
+    MN36 n bn g_rref vref 3 0.13 2   MN19 n bn g_in vinn 4 0.13 2
+}]
+set switches_p [switch_row {
+    MP23 p bp g_rrefb vref 3 0.13 4   MP25 p bp g_routb outp 3 0.13 4   MP44 p dp nsel_p vref 4 0.13 1
+    MP19 p cbp g_rref outp 5 0.13 4   MP21 p cbp g_rrefb vref 8 0.13 1
+    MP22 p cbn g_rrefb vref 8 0.13 1   MP20 p cbn g_rref outn 5 0.13 4
+    MP45 p dn nsel_n vref 4 0.13 1   MP26 p bn g_routb outn 3 0.13 4   MP24 p bn g_rrefb vref 3 0.13 4
+}]
+
+# Cs1 (a, b), Ci1 (c, d) and Cd1 (e, f) of both sides: one unit each, common centroid about
+# the array's middle, inside a ring of dummies (x)
+set plates {a {tp bp} b {tn bn} c {cap cbp} d {can cbn} e {tp dp} f {tn dn} x {vss vss}}
+set array {
+    {x x x x x x x x x x}
+    {x a b a b c d a b x}
+    {x c d a b a b d c x}
+    {x x a b e f b a x x}
+    {x c d b a b a d c x}
+    {x b a d c b a b a x}
+    {x x x x x x x x x x}
+}
+set cap_rows {}
+set row_index 0
+foreach line $array {
+    set devices {}
+    set column 0
+    foreach unit $line {
+        lassign [dict get $plates $unit] top bottom
+        lappend devices [list C${unit}_${row_index}_$column cap_cmim [list C1 $top C2 $bottom] [mim 14.85]]
+        incr column
+    }
+    lappend cap_rows $devices
+    incr row_index
+}
+
+build sc1 [concat [list $logic_n $logic_p $switches_n $switches_p] $cap_rows] \
+    {vdd vss vinp vinn vref vcmi sump sumn outp outn ph1 ph1b ph1e ph2 ph2b ph2e y short int_reset
+     dac_enable g_in g_inb g_mid g_midb g_rref g_rrefb g_rout g_routb sel_p nsel_p sel_n nsel_n}
+write_cell sc1
 
 quit -noprompt
