@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 .PHONY: all netlists cosim layout layout-png run test plots crossings clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # main job: the calibrated modulator at typical
 run: all
