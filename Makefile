@@ -53,7 +53,9 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/ota1.gds build/layout/sc1.gds
 
-layout: $(LAYOUTS)
+EXTRACTED := build/layout/ota1.spice build/layout/sc1.spice
+
+layout: $(LAYOUTS) $(EXTRACTED)
 
 $(LAYOUTS) &: layout/int1.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -61,6 +63,19 @@ $(LAYOUTS) &: layout/int1.tcl layout/extblock.py
 	  || { tail -20 build/layout/int1.log; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
 	$(PYTHON) layout/extblock.py $(LAYOUTS)
+
+# Magic extracts each finger as a transistor; merged, the testbenches count the schematic's MOS
+$(EXTRACTED) &: $(LAYOUTS) build/netlist/ota1.spice build/netlist/sc1.spice layout/merge_fingers.py
+	signoff extract layout/extract.toml ota1 sc1
+	for cell in ota1 sc1; do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; \
+	done
+
+# picture for the documentation, from the built GDS
+layout-png: doc/layout_int1.png
+
+doc/layout_int1.png: $(LAYOUTS) layout/render.py
+	klayout -zz -r layout/render.py -rd build=build/layout -rd out=$@
 
 cosim: build/cosim/search.vvp
 
