@@ -77,6 +77,36 @@ int1_settle 74.5 ns, startup 2.4 mV, trim_step 249.8 uV, trim_span 8.05 mV, int1
 int1_gain 80.6 dB, int2_pm 70.2 deg. The crossings have not been run on this release's circuit,
 and fast process at 1.08 V and 105 C has never been run; both are on the pending list.
 
+## Layout
+
+The first integrator is drawn. ota1 and sc1 come from layout/int1.tcl, a Magic script that places
+the kit's generated devices in rows and wires them by hand-set rules: every source and drain
+leaves upward on Metal2 and every gate, bulk ring and MIM bottom plate downward, each to its net's
+own Metal3 track in the channel between rows, and each track meets its net's Metal4 spine right of
+the rows. The input pair is 20 units of 7 fingers in ABBA order between dummies, and the loads M3
+and M4 are two units each in a common-centroid row with dummies. The CMFB capacitors sit on
+either side of the compensation capacitors, one set at each output. Cs1, Ci1 and Cd1 of both sides
+share one array of 38 unit MIMs (14.85 um) in common centroid, with 32 dummies around and inside
+it. `make layout` writes build/layout/ota1.gds and sc1.gds, and the netlists that the testbenches
+simulate, which are Magic's extraction (capacitance only) with each transistor's fingers merged
+again. `make layout-png` draws the picture below.
+
+![ota1 (left) and sc1 (right)](doc/layout_int1.png)
+
+`signoff run signoff/int1.toml` passes: both cells are clean in the kit's DRC deck and match their
+schematics in LVS. ota1 covers 64,361 um2 and sc1 90,367 um2, and their wiring adds 3.43 pF and
+4.04 pF, counted over all nets. The same run gives the phase margin of the extracted first
+integrator alone, with kit MIMs for the trim array and the second integrator's sampling caps:
+
+| Row | Limit | Typical | Slow | Fast | Testbench |
+|---|---|---|---|---|---|
+| Drawn first integrator phase margin, worse phase (int1_pm_drawn) | 55 deg or more | 67.3 deg | 59.8 deg | 61.9 deg | int1_alone |
+
+In the whole modulator's int1_ac testbench at typical (signoff sim), the worse phase margin is 68.6
+deg with ota1 and sc1 extracted and 78.3 deg with their schematics, which no longer hold wire
+loads. The first cut's long tracks put 0.32 pF on each first-stage output (o1n, o1p) and 0.23 pF
+on each OTA input, where the schematics had estimated 10 fF and 30 fF, and that costs the margin.
+
 ## CPU time
 
 ngspice's own counts and analysis time of each run in the CI run above (one thread a run, the
@@ -145,8 +175,8 @@ node.
 
 ## Running
 
-A fresh machine needs ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, the IHP SG13G2
-kit under PDK_ROOT, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`.
+A fresh machine needs ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, Magic and
+KLayout (with its Python module), the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`.
 signoff is a tool this project needs: it runs every testbench at each corner and holds each figure
 to the specification. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list (signoff/pending).
@@ -171,7 +201,8 @@ Each testbench can be run alone while designing, for example
 | spice/ | the levels above: int1, int2, modulator, the top cell turnsense, and the co-simulated logic |
 | rtl/ | the search logic in SystemVerilog |
 | benches/ | ngspice testbenches and the bench models of clock, bias, reference and shunt |
+| layout/ | the Magic script of the first integrator's layout and its GDS, netlist and picture steps |
 | turnsense/ | Python product code: the ideal loop, the ones counter and the loop testbench's post |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the modulator and the drawn first integrator), the locked limits and the pending list |
 | doc/ | the design review table, design notes, and the datasheet plots with the script that draws them (`make plots`) |
