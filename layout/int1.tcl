@@ -3,7 +3,7 @@
 # Devices sit in rows. Every source and drain stripe, resistor top end and MIM top plate
 # leaves upward on Metal2, every gate bar, bulk ring, resistor bottom end and MIM bottom plate
 # leaves downward. Each stub ends with a Via2 on its net's own Metal3 track in the channel
-# between rows, and every track meets its net's Metal4 spine right of the rows. Tracks of
+# between rows, and every track meets its net's Metal4 spine amid its stubs. Tracks of
 # upward stubs lie below those of downward stubs, so stubs never overlap.
 
 set build [file normalize build/layout]
@@ -86,6 +86,8 @@ proc via1_up {x y} {
 
 # Metal2 landing on a Metal5 point, through Metal3 and Metal4 pads
 proc stack_m5 {x y} {
+    global stacks
+    lappend stacks [list $x $y]
     square metal5 $x $y 0.5
     square via4 $x $y 0.2
     square metal4 $x $y 0.4
@@ -306,8 +308,10 @@ proc stub_nets {direction row} {
 # Build a cell from rows given bottom to top; rows are placed once the channel below is sized.
 proc build {cell rows ports} {
     global stubs extent track_pitch row_margin stub_width
+    global stacks
     array unset stubs
     array unset extent
+    set stacks {}
     load $cell
 
     set nrows [llength $rows]
@@ -359,42 +363,76 @@ proc build {cell rows ports} {
         }
     }
 
-    # spines right of the rows, one per net
+    # tracks that got stubs, and each net's stubs and tracks
     set nets {}
-    foreach t $tracks {lappend nets [lindex $t 0]}
-    set nets [lsort -unique $nets]
-    set spine_x [expr {$right + 3.0}]
-    foreach net $nets {
-        set spine($net) $spine_x
-        set spine_x [expr {$spine_x + $track_pitch}]
-    }
-
+    set used {}
     foreach t $tracks {
         lassign $t net ty direction k
-        set left 1e9
-        set found 0
+        set xs {}
         if {[info exists stubs($direction,$k)]} {
             foreach s $stubs($direction,$k) {
-                lassign $s snet sx sy
-                if {$snet ne $net} continue
-                set found 1
-                set left [expr {min($left, $sx)}]
-                if {$direction eq "up"} {
-                    rect metal2 [expr {$sx - $stub_width / 2}] $sy [expr {$sx + $stub_width / 2}] [expr {$ty + 0.2}]
-                } else {
-                    rect metal2 [expr {$sx - $stub_width / 2}] [expr {$ty - 0.2}] [expr {$sx + $stub_width / 2}] $sy
-                }
-                square via2 $sx $ty 0.2
+                if {[lindex $s 0] eq $net} {lappend xs [lindex $s 1]}
             }
         }
-        if {!$found} continue
-        set sx $spine($net)
-        rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.15}] [expr {$sx + 0.2}] [expr {$ty + 0.15}]
-        square via3 $sx $ty 0.2
+        if {[llength $xs] == 0} continue
+        lappend used [list $net $ty $direction $k $xs]
+        lappend nets $net
         lappend span($net) $ty
+        foreach x $xs {lappend stub_x($net) $x}
+    }
+    set nets [lsort -unique $nets]
+
+    # Each net's spine stands at the median of its stubs, moved aside by whole pitches where
+    # another spine or a MIM's via stack is in the way, so its tracks stay short.
+    set placed {}
+    set order {}
+    foreach net $nets {lappend order [list $net [llength $stub_x($net)]]}
+    foreach item [lsort -integer -decreasing -index 1 $order] {
+        set net [lindex $item 0]
+        set xs [lsort -real $stub_x($net)]
+        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        set ys [lsort -real $span($net)]
+        set y1 [expr {[lindex $ys 0] - 0.8}]
+        set y2 [expr {[lindex $ys end] + 0.8}]
+        for {set step 0} {$step < 400} {incr step} {
+            set shift [expr {($step % 2 ? -1 : 1) * (($step + 1) / 2) * $track_pitch}]
+            set x [snap [expr {$middle + $shift}]]
+            set clear 1
+            foreach p $placed {
+                lassign $p px py1 py2
+                if {abs($px - $x) < $track_pitch && $py1 < $y2 && $py2 > $y1} {set clear 0; break}
+            }
+            foreach o $stacks {
+                lassign $o ox oy
+                if {abs($ox - $x) < 0.7 && $oy > $y1 && $oy < $y2} {set clear 0; break}
+            }
+            if {$clear} break
+        }
+        if {!$clear} {error "no room for the spine of $net"}
+        set spine($net) $x
+        lappend placed [list $x $y1 $y2]
     }
 
-    # a port that no device uses still gets its labelled pad
+    foreach t $used {
+        lassign $t net ty direction k xs
+        foreach s $stubs($direction,$k) {
+            lassign $s snet sx sy
+            if {$snet ne $net} continue
+            if {$direction eq "up"} {
+                rect metal2 [expr {$sx - $stub_width / 2}] $sy [expr {$sx + $stub_width / 2}] [expr {$ty + 0.2}]
+            } else {
+                rect metal2 [expr {$sx - $stub_width / 2}] [expr {$ty - 0.2}] [expr {$sx + $stub_width / 2}] $sy
+            }
+            square via2 $sx $ty 0.2
+        }
+        set sx $spine($net)
+        set xs [lsort -real [concat $xs $sx]]
+        rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$ty + 0.15}]
+        square via3 $sx $ty 0.2
+    }
+
+    # a port that no device uses still gets its labelled pad right of the rows
+    set spine_x [expr {$right + 3.0}]
     foreach net $ports {
         if {![info exists span($net)]} {
             set spine($net) $spine_x

@@ -82,8 +82,8 @@ and fast process at 1.08 V and 105 C has never been run; both are on the pending
 The first integrator is drawn. ota1 and sc1 come from layout/int1.tcl, a Magic script that places
 the kit's generated devices in rows and wires them by hand-set rules: every source and drain
 leaves upward on Metal2 and every gate, bulk ring and MIM bottom plate downward, each to its net's
-own Metal3 track in the channel between rows, and each track meets its net's Metal4 spine right of
-the rows. The input pair is 20 units of 7 fingers in ABBA order between dummies, and the loads M3
+own Metal3 track in the channel between rows, and the tracks of a net meet at its Metal4 spine,
+which stands amid the net's stubs. The input pair is 20 units of 7 fingers in ABBA order between dummies, and the loads M3
 and M4 are two units each in a common-centroid row with dummies. The CMFB capacitors sit on
 either side of the compensation capacitors, one set at each output. Cs1, Ci1 and Cd1 of both sides
 share one array of 38 unit MIMs (14.85 um) in common centroid, with 32 dummies around and inside
@@ -94,18 +94,19 @@ again. `make layout-png` draws the picture below.
 ![ota1 (left) and sc1 (right)](doc/layout_int1.png)
 
 `signoff run signoff/int1.toml` passes: both cells are clean in the kit's DRC deck and match their
-schematics in LVS. ota1 covers 64,361 um2 and sc1 90,367 um2, and their wiring adds 3.43 pF and
-4.04 pF, counted over all nets. The same run gives the phase margin of the extracted first
+schematics in LVS. ota1 covers 59,869 um2 and sc1 70,415 um2, and their wiring adds 2.27 pF and
+1.93 pF, counted over all nets. The same run gives the phase margin of the extracted first
 integrator alone, with kit MIMs for the trim array and the second integrator's sampling caps:
 
 | Row | Limit | Typical | Slow | Fast | Testbench |
 |---|---|---|---|---|---|
-| Drawn first integrator phase margin, worse phase (int1_pm_drawn) | 55 deg or more | 67.3 deg | 59.8 deg | 61.9 deg | int1_alone |
+| Drawn first integrator phase margin, worse phase (int1_pm_drawn) | 55 deg or more | 73.3 deg | 65.6 deg | 67.0 deg | int1_alone |
 
-In the whole modulator's int1_ac testbench at typical (signoff sim), the worse phase margin is 68.6
+In the whole modulator's int1_ac testbench at typical (signoff sim), the worse phase margin is 74.6
 deg with ota1 and sc1 extracted and 78.3 deg with their schematics, which no longer hold wire
-loads. The first cut's long tracks put 0.32 pF on each first-stage output (o1n, o1p) and 0.23 pF
-on each OTA input, where the schematics had estimated 10 fF and 30 fF, and that costs the margin.
+loads. The wiring puts 0.19 pF on each first-stage output (o1n, o1p) and 0.21 pF on each OTA
+input, where the schematics had estimated 10 fF and 30 fF. The first layout, with every spine right
+of the rows, had 0.32 pF and 0.23 pF there and gave 68.6 deg.
 
 ## CPU time
 

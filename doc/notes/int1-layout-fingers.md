@@ -10,7 +10,7 @@ Magic extracts every gate finger as its own transistor, so the 70 fingers of eac
 
 ## Fix
 
-layout/merge_fingers.py merges the fingers with equal model, length and terminals back into one instance with the summed w, ad, as, pd and ps and ng set to the finger count, as the schematic writes them. Capacitors and every other device pass unchanged. The merged netlist is the one that signoff simulates (the extracted key of ota1 and sc1), and signoff's LVS matches it against the schematic. int1_ac at typical then counted 296 MOS and 4.7e5 device evaluations, and its worse phase margin was 68.6 deg against 67.8 deg finger by finger.
+layout/merge_fingers.py merges the fingers with equal model, length and terminals back into one instance with the summed w, ad, as, pd and ps and ng set to the finger count, as the schematic writes them. Capacitors and every other device pass unchanged. The merged netlist is the one that signoff simulates (the extracted key of ota1 and sc1), and signoff's LVS matches it against the schematic. int1_ac at typical then counted 296 MOS and 4.7e5 device evaluations, and its worse phase margin was 68.6 deg against 67.8 deg finger by finger (both on the first wiring, with every spine right of the rows).
 
 ## Run
 
