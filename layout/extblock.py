@@ -1,8 +1,4 @@
-"""Add EXTBlock (111/0) over every poly resistor of a GDS written by Magic, in place.
-
-Magic's IHP output leaves this layer out, so the kit's decks see no rppd. It covers the
-resistor's whole poly, heads included, grown by 0.18 um, as the kit's own rule draws it.
-"""
+"""Add EXTBlock (111/0) over every poly resistor of a GDS written by Magic, in place."""
 import sys
 
 import klayout.db as db
@@ -14,6 +10,8 @@ for path in sys.argv[1:]:
     polyres = layout.layer(128, 0)
     extblock = layout.layer(111, 0)
     grow = int(round(0.18 / layout.dbu))
+    # Magic leaves the layer out, so the kit's decks would see no rppd. It covers the whole
+    # poly, heads included, grown by 0.18 um as Magic's own output rule would draw it.
     top = layout.top_cell()
     bodies = db.Region(top.begin_shapes_rec(polyres))
     heads = db.Region(top.begin_shapes_rec(poly)).merged().interacting(bodies)

@@ -1,10 +1,4 @@
-# First integrator layout: ota1 and sc1 from the kit's Magic device generators.
-#
-# Devices sit in rows. Every source and drain stripe, resistor top end and MIM top plate
-# leaves upward on Metal2, every gate bar, bulk ring, resistor bottom end and MIM bottom plate
-# leaves downward. Each stub ends with a Via2 on its net's own Metal3 track in the channel
-# between rows, and every track meets its net's Metal4 spine amid its stubs. Tracks of
-# upward stubs lie below those of downward stubs, so stubs never overlap.
+# First integrator layout: ota1 and sc1 from the kit's Magic device generators
 
 set build [file normalize build/layout]
 set cells $build/cells
@@ -57,16 +51,6 @@ proc read_cell {def} {
         }
     }
     return [list $rects $labels $fixed]
-}
-
-proc containing {rects layer x y} {
-    foreach r $rects {
-        lassign $r lay x1 y1 x2 y2
-        if {$lay eq $layer && $x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
-            return [list $x1 $y1 $x2 $y2]
-        }
-    }
-    error "no $layer under $x $y"
 }
 
 # stubs collected for the channels: {net x y} each, keyed by row
@@ -305,7 +289,11 @@ proc stub_nets {direction row} {
     return [lsort -unique $nets]
 }
 
-# Build a cell from rows given bottom to top; rows are placed once the channel below is sized.
+# Build a cell from rows given bottom to top. Every source and drain stripe, resistor top end
+# and MIM top plate leaves its row upward on Metal2, and every gate bar, bulk ring, resistor
+# bottom end and MIM bottom plate downward. Each stub ends with a Via2 on its net's own Metal3
+# track in the channel between rows, and the tracks of a net meet at its Metal4 spine. Tracks
+# of upward stubs lie below those of downward stubs, so stubs never overlap.
 proc build {cell rows ports} {
     global stubs extent track_pitch row_margin stub_width
     global stacks
@@ -342,8 +330,7 @@ proc build {cell rows ports} {
         }
         set next [expr {$k + 1}]
         if {$next < $nrows} {
-            # downward stubs of the next row are known only once it is drawn, so draw it
-            # on a scratch cell first to collect its nets
+            # the next row's downward nets, from its pin maps
             set down [lindex $rows $next]
             set down_nets {}
             foreach device $down {

@@ -1,12 +1,4 @@
-"""Merge the fingers of each extracted MOS back into one device with ng fingers.
-
-Magic extracts every gate finger as its own transistor, which multiplies the MOS count of a
-testbench (and its device evaluations) by up to three. Fingers with the same model, length and
-terminals become one instance whose w, ad, as, pd and ps are the sums and whose ng is the finger
-count, as the schematic writes them. Capacitors and the other devices pass unchanged.
-
-usage: merge_fingers.py EXTRACTED MERGED
-"""
+"""Merge the fingers of each extracted MOS back into one device: merge_fingers.py EXTRACTED MERGED"""
 import re
 import sys
 
@@ -22,6 +14,9 @@ def value(text):
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
+# Magic extracts every gate finger as its own transistor, which multiplies a testbench's MOS
+# count and device evaluations. Fingers with the same model, length and terminals become one
+# instance with the summed w, ad, as, pd and ps and ng fingers, as the schematic writes them.
 def merge(lines):
     groups = {}
     order = []

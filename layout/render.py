@@ -1,5 +1,4 @@
-# Picture of the drawn first integrator: ota1 left, sc1 right, run by klayout -zz.
-# Variables (-rd): build (folder of the GDS), out (PNG), lyp (layer colours)
+# Picture of the drawn first integrator for the README (klayout -zz -r, see make layout-png)
 import os
 
 import klayout.db as db
