@@ -9,9 +9,9 @@ CELLS := ota1 sc1 ota2 sc2 trim refdiv comp clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists cosim run test plots crossings clean
+.PHONY: all netlists cosim layout layout-png run test plots crossings clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # main job: the calibrated modulator at typical
 run: all
@@ -48,6 +48,34 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
+
+# first integrator drawn in Magic; the GDS gets the EXTBlock that Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/ota1.gds build/layout/sc1.gds
+
+EXTRACTED := build/layout/ota1.spice build/layout/sc1.spice
+
+layout: $(LAYOUTS) $(EXTRACTED)
+
+$(LAYOUTS) &: layout/int1.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1 \
+	  || { tail -20 build/layout/int1.log; exit 1; }
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
+	$(PYTHON) layout/extblock.py $(LAYOUTS)
+
+# Magic extracts each finger as a transistor; merged, the testbenches count the schematic's MOS
+$(EXTRACTED) &: $(LAYOUTS) build/netlist/ota1.spice build/netlist/sc1.spice layout/merge_fingers.py
+	signoff extract layout/extract.toml ota1 sc1
+	for cell in ota1 sc1; do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; \
+	done
+
+# picture for the documentation, from the built GDS
+layout-png: doc/layout_int1.png
+
+doc/layout_int1.png: $(LAYOUTS) layout/render.py
+	klayout -zz -r layout/render.py -rd build=build/layout -rd out=$@
 
 cosim: build/cosim/search.vvp
 
