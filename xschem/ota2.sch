@@ -55,43 +55,43 @@ C {lab_pin.sym} 1220 -370 0 1 {name=l22 lab=tail}
 C {lab_pin.sym} 1220 -430 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1220 -400 0 1 {name=l24 lab=vdd}
 T {tail 20 uA, Vdsat 0.13 V for input CM 0.42 V at slow} 1270 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=M1A l=1u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=M1A l=1.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -400 0 0 {name=l25 lab=inp}
 C {lab_pin.sym} 1620 -370 0 1 {name=l26 lab=o1n}
 C {lab_pin.sym} 1620 -430 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 1620 -400 0 1 {name=l28 lab=tail}
-T {240 um2 for offset, gm/Id 26 at 10 uA} 1670 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=M1B l=1u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {600 um2 for offset, gm/Id 26 at 10 uA} 1670 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=M1B l=1.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -400 0 0 {name=l29 lab=inn}
 C {lab_pin.sym} 2020 -370 0 1 {name=l30 lab=o1p}
 C {lab_pin.sym} 2020 -430 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 2020 -400 0 1 {name=l32 lab=tail}
-T {240 um2 for offset, gm/Id 26 at 10 uA} 2070 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=M3A l=12u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {600 um2 for offset, gm/Id 26 at 10 uA} 2070 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=M3A l=18u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -100 0 0 {name=l33 lab=vbn}
 C {lab_pin.sym} 1620 -130 0 1 {name=l34 lab=o1n}
 C {lab_pin.sym} 1620 -70 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1620 -100 0 1 {name=l36 lab=vss}
-T {fixed half of the load, 5 uA, 240 um2 for offset} 1670 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M3B l=12u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed half of the load, 5 uA, 540 um2 for offset} 1670 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M3B l=18u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 -100 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 2020 -130 0 1 {name=l38 lab=o1p}
 C {lab_pin.sym} 2020 -70 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 2020 -100 0 1 {name=l40 lab=vss}
-T {fixed half of the load, 5 uA, 240 um2 for offset} 2070 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=M4A l=12u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed half of the load, 5 uA, 540 um2 for offset} 2070 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=M4A l=18u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 150 0 0 {name=l41 lab=vc}
 C {lab_pin.sym} 1620 120 0 1 {name=l42 lab=o1n}
 C {lab_pin.sym} 1620 180 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1620 150 0 1 {name=l44 lab=vss}
-T {CMFB half of the load, 5 uA, same density} 1670 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=M4B l=12u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB half of the load, 5 uA, as M3} 1670 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=M4B l=18u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 150 0 0 {name=l45 lab=vc}
 C {lab_pin.sym} 2020 120 0 1 {name=l46 lab=o1p}
 C {lab_pin.sym} 2020 180 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2020 150 0 1 {name=l48 lab=vss}
-T {CMFB half of the load, 5 uA, same density} 2070 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=Md l=12u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB half of the load, 5 uA, as M3} 2070 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=Md l=18u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 150 0 0 {name=l49 lab=vc}
 C {lab_pin.sym} 1220 120 0 1 {name=l50 lab=vc}
 C {lab_pin.sym} 1220 180 0 1 {name=l51 lab=vss}
