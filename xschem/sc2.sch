@@ -208,33 +208,34 @@ C {lab_pin.sym} 640 1970 0 1 {name=l235 lab=outn}
 C {lab_pin.sym} 640 2000 0 1 {name=l236 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 3200 0 0 {name=MN50 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 3170 0 1 {name=l373 lab=dp}
-C {lab_pin.sym} 180 3200 0 0 {name=l374 lab=sel_p}
+C {lab_pin.sym} 180 3200 0 0 {name=l374 lab=nsel_n}
 C {lab_pin.sym} 220 3230 0 1 {name=l375 lab=vref}
 C {lab_pin.sym} 220 3200 0 1 {name=l376 lab=vss}
 T {167 fF from vref} 260 3140 0 0 0.2 0.2 {}
+T {Each DAC plate goes to vss only while the other side's select is high, and rests on vref between the phases. Resting on vss pulled a floating top plate about 0.5 V down, below ground at slow.} 200 3060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 3200 0 0 {name=MP42 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 3230 0 1 {name=l377 lab=dp}
-C {lab_pin.sym} 600 3200 0 0 {name=l378 lab=nsel_p}
+C {lab_pin.sym} 600 3200 0 0 {name=l378 lab=sel_n}
 C {lab_pin.sym} 640 3170 0 1 {name=l379 lab=vref}
 C {lab_pin.sym} 640 3200 0 1 {name=l380 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3200 0 0 {name=MN51 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3170 0 1 {name=l381 lab=dp}
-C {lab_pin.sym} 1020 3200 0 0 {name=l382 lab=nsel_p}
+C {lab_pin.sym} 1020 3200 0 0 {name=l382 lab=sel_n}
 C {lab_pin.sym} 1060 3230 0 1 {name=l383 lab=vss}
 C {lab_pin.sym} 1060 3200 0 1 {name=l384 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 3200 0 0 {name=MN52 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 3170 0 1 {name=l385 lab=dn}
-C {lab_pin.sym} 1440 3200 0 0 {name=l386 lab=sel_n}
+C {lab_pin.sym} 1440 3200 0 0 {name=l386 lab=nsel_p}
 C {lab_pin.sym} 1480 3230 0 1 {name=l387 lab=vref}
 C {lab_pin.sym} 1480 3200 0 1 {name=l388 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 3200 0 0 {name=MP43 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 3230 0 1 {name=l389 lab=dn}
-C {lab_pin.sym} 1860 3200 0 0 {name=l390 lab=nsel_n}
+C {lab_pin.sym} 1860 3200 0 0 {name=l390 lab=sel_p}
 C {lab_pin.sym} 1900 3170 0 1 {name=l391 lab=vref}
 C {lab_pin.sym} 1900 3200 0 1 {name=l392 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 3200 0 0 {name=MN53 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 3170 0 1 {name=l393 lab=dn}
-C {lab_pin.sym} 2280 3200 0 0 {name=l394 lab=nsel_n}
+C {lab_pin.sym} 2280 3200 0 0 {name=l394 lab=sel_p}
 C {lab_pin.sym} 2320 3230 0 1 {name=l395 lab=vss}
 C {lab_pin.sym} 2320 3200 0 1 {name=l396 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 3400 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
