@@ -53,30 +53,30 @@ C {lab_pin.sym} 1580 230 0 0 {name=l26 lab=ln}
 C {lab_pin.sym} 1580 170 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1580 200 0 0 {name=l28 lab=vdd}
 T {8 um2 for latch offset} 1600 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M8 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l29 lab=strobe}
 C {lab_pin.sym} 320 430 0 0 {name=l30 lab=lp}
 C {lab_pin.sym} 320 370 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 320 400 0 0 {name=l32 lab=vdd}
-T {precharge within 3 ns} 340 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, precharge over about 70 ns} 340 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=M9 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 400 0 0 {name=l33 lab=strobe}
 C {lab_pin.sym} 740 430 0 0 {name=l34 lab=ln}
 C {lab_pin.sym} 740 370 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 740 400 0 0 {name=l36 lab=vdd}
-T {precharge within 3 ns} 760 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 400 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, precharge over about 70 ns} 760 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 400 0 0 {name=M10 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 400 0 0 {name=l37 lab=strobe}
 C {lab_pin.sym} 1160 430 0 0 {name=l38 lab=dp}
 C {lab_pin.sym} 1160 370 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1160 400 0 0 {name=l40 lab=vdd}
-T {precharge within 3 ns} 1180 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 400 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, precharge over about 70 ns} 1180 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 400 0 0 {name=M11 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 400 0 0 {name=l41 lab=strobe}
 C {lab_pin.sym} 1580 430 0 0 {name=l42 lab=dn}
 C {lab_pin.sym} 1580 370 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l44 lab=vdd}
-T {precharge within 3 ns} 1600 380 0 0 0.2 0.2 {}
+T {weak, precharge over about 70 ns} 1600 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M12 l=1u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 600 0 0 {name=l45 lab=lp}
 C {lab_pin.sym} 320 630 0 0 {name=l46 lab=sp}

@@ -301,12 +301,12 @@ C {lab_pin.sym} 4800 -230 0 1 {name=l173 lab=cm}
 C {lab_pin.sym} 4800 -170 0 1 {name=l174 lab=vss}
 T {estimate, 100 um of CMFB wire to M7 and M11} 4840 -250 0 0 0.2 0.2 {}
 T {Output load} 6400 -680 0 0 0.2 0.2 {}
-T {The comparator's reset kicks both outputs up by about 0.2 V at slow and 0.37 V at fast within 2 ns, faster than either loop can answer, so only capacitance holds v2 there.} 6400 -650 0 0 0.2 0.2 {}
+T {The comparator's precharge lifts both outputs at once, faster than the common-mode loop can answer, so capacitance holds v2 there. Rz is set with these loads.} 6400 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6400 -400 0 0 {name=CoA model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6400 -430 0 1 {name=l175 lab=outp}
 C {lab_pin.sym} 6400 -370 0 1 {name=l176 lab=vss}
-T {0.94 pF, halves the kick or better} 6440 -450 0 0 0.2 0.2 {}
+T {0.94 pF against the comparator's kick} 6440 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6800 -400 0 0 {name=CoB model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6800 -430 0 1 {name=l177 lab=outn}
 C {lab_pin.sym} 6800 -370 0 1 {name=l178 lab=vss}
-T {0.94 pF, halves the kick or better} 6840 -450 0 0 0.2 0.2 {}
+T {0.94 pF against the comparator's kick} 6840 -450 0 0 0.2 0.2 {}

@@ -19,7 +19,8 @@ Each OTA2 output carries a 0.94 pF cmim load, and Rz went from 6.3 to 9.5 kOhm t
 phase margin. The kick fell to 88 mV at slow and 139 mV at fast, and the headroom in a 70-cycle
 deck at +40 mV rose from 105 to 263 mV at slow (424 mV at fast). A 1 pF load stopped the startup
 testbench at slow in its supply ramp with a time step too small, and 0.94 pF and 1.04 pF ran clean.
-The better fix, an input switch or a slower precharge in the comparator, is still open.
+The kick itself was later cut at its source by a slower precharge in the comparator (see the
+note on the comparator's precharge kick), to 11 mV at slow and 32 mV at fast, with the loads kept.
 
 ## Run
 By-hand deck of the modulator with held controls, 70 cycles at +40 mV through the shunt model,
