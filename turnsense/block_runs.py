@@ -267,8 +267,10 @@ rcinn cinn_src cinn 1k
 
 * Initial conditions near the settled state, held only for the operating point. Each OTA is
 * held in unity gain with its summing nodes about their common-mode tap, each CMFB node where its
-* outputs sit at vref, the shorted input plates on their inputs and the latch decided. Without
-* them the capacitive nodes start anywhere, and the common-mode loops need some 20 cycles.
+* outputs sit at vref and the shorted input plates on their inputs. Without them the capacitive
+* nodes start anywhere, and the common-mode loops need some 20 cycles. The comparator's latch is
+* left free, because a sink that held q low made the operating point fail, or land with the first
+* integrator stuck, in some samples. Its first strobe decides it long before the search starts.
 vhold hold 0 pwl(0 1 0.2n 0)
 bhold1 xint1.sump 0 i='v(hold)*(v(xint1.sump)-v(vcmi)-0.5*(v(v1p)-v(v1n)))'
 bhold2 xint1.sumn 0 i='v(hold)*(v(xint1.sumn)-v(vcmi)+0.5*(v(v1p)-v(v1n)))'
@@ -280,7 +282,6 @@ bhold7 xint2.sumn 0 i='v(hold)*(v(xint2.sumn)-v(vcmi2)+0.5*(v(v2p)-v(v2n)))'
 bhold8 xint2.xota.cm 0 i='v(hold)*(v(vref)-0.5*(v(v2p)+v(v2n)))'
 bhold9 xint2.xsc.bp 0 i='v(hold)*(v(xint2.xsc.bp)-0.5*(v(v1p)+v(v1n)))'
 bhold10 xint2.xsc.bn 0 i='v(hold)*(v(xint2.xsc.bn)-0.5*(v(v1p)+v(v1n)))'
-bhold11 q 0 i='v(hold)*v(q)'
 
 .option method=gear reltol=1e-4
 .save v(v1p) v(v1n) v(v2p) v(v2n) v(xint1.sump) v(xint1.sumn) v(vd)

@@ -1,0 +1,22 @@
+# model: samples lost to the operating point
+
+## Symptom
+In the model testbench at slow with 20 samples, one or two samples gave no figures, and which ones
+moved with every change of the netlist. Sample 10 failed its operating point before the OTA2
+change, ran into a transient operating point and did not end within 7 minutes. After the OTA2
+change sample 3 stopped with "a1 came out as 6.5e-06", because v1 never moved, and after the
+comparator change sample 7 hung like sample 10.
+
+## Cause
+The operating point held the comparator's latch decided with a 1 S sink on q. Without that sink
+the operating point of each of the three samples converged by dynamic gmin stepping, and sample 3
+integrated normally. The other holds (summing nodes, CMFB nodes and input plates) were not the
+cause.
+
+## Fix
+The latch is left free in the operating point. Its first strobe, 8 ns into the run, decides it,
+and the comparator search does not use a decision before 300 ns.
+
+## Run
+The three failed decks by hand at slow, schematic, with and without the sink; then the model
+testbench at slow with 20 samples (see the design review, E4).
