@@ -179,9 +179,14 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        by 190 mV at slow and 370 mV at fast for about 3 ns, once a cycle, which OTA2's common-mode
        loop cannot answer.
      - serious
-     - 0.94 pF on each OTA2 output (C3). The kick is now 88 mV at slow and 139 mV at fast. Taking
-       it out at the source (an input switch or a slower precharge in the comparator) is not done.
-     - loop testbench (int2_headroom_mv and the v2 common mode at every corner).
+     - 0.94 pF on each OTA2 output (C3), then a slower precharge at the source: the comparator's
+       four precharge devices went from 1/0.13 to 0.3/2 um, so dp reaches 90% of vdd in about
+       70 ns. The common-mode kick fell from 86 to 12 mV at slow and from 146 to 33 mV at fast.
+       The decision at 1 mV takes 8.1 ns at slow and 10.2 ns at fast, and the offset sigma over 20
+       samples at slow is 0.774 mV (0.770 mV before).
+     - By-hand decks at slow and fast, schematic (kick on v2 with the model testbench's wiring,
+       decision time of the comparator alone); comparator offset sigma from the model testbench
+       (20 samples at slow); loop testbench (int2_headroom_mv at every corner).
    * - E2
      - The first ph1 after a reset release moves Cs1's bottom plates from vref to the input, and
        the 4.8 pC that the top plates then draw pulls vcmi, a tap of about 19 kOhm, from 0.30 V to
@@ -200,11 +205,20 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
      - The second integrator's offset had a sigma of 0.34 mV over 40 samples at typical, against
        0.3 mV.
      - moderate
-     - Not mended yet.
-     - model testbench (int2_offset_mv over 40 samples at slow); listed as open.
+     - Gate shifts of single devices put 73% of the variance in the 240 um2 input pair and 25% in
+       the two load pairs, with switch charge below 0.1%. The input pair went to 600 um2 and the
+       loads to 540 um2. Over 20 samples at slow the sigma fell from 0.324 to 0.180 mV. int2_pm is
+       72.9, 64.5 and 69.7 deg at typical, slow and fast (59.4 deg with ss MOS and bcs passives).
+     - model testbench (int2_offset_mv, signoff sim with 20 samples at slow, schematic);
+       int2_ac and startup at three corners (startup 7.2, 11.7 and 2.0 mV at typical, slow and
+       fast). The 40-sample row is not added yet.
    * - E5
      - Between the phases both DAC plates of the second integrator sit at vss while Cs2 and Cd2
        float, and at slow a top plate goes to -0.26 V, which forward-biases the switch junctions.
      - moderate
-     - Not mended yet.
-     - listed as open; a leakage check at 105 C belongs to the crossings.
+     - Each DAC plate of sc2 goes to vss only while the other side's select is high and rests on
+       vref otherwise, so a plate only rises while its top plate floats. The top plates stay
+       within 0.12 to 0.78 V at slow, where they reached -0.26 V.
+     - By-hand deck at slow with the model testbench's wiring and the DAC enabled, schematic;
+       int2_ac and startup at three corners. sc1 rests its DAC plates on vss in the same way and
+       was not changed or measured here.

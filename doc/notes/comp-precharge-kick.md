@@ -24,7 +24,13 @@ keep the charge and give it back to v2 when the switch closes.
 | slow | 84 to 86 mV | 11 to 12 mV |
 | fast | 145 to 147 mV | 32 to 33 mV |
 
+The decision at 1 mV still takes 8.1 ns at slow and 10.2 ns at fast, and the offset sigma over 20
+samples at slow is 0.774 mV, against 0.770 mV before.
+
 ## Run
 By-hand deck with the model testbench's wiring, the comparator on v2, bench clocks, the DAC
 enabled and y from the comparator, 5 cycles at slow and fast, schematic. The kick is the largest
 rise of the v2 common mode within 120 ns of each strobe fall, against its level 2 ns before.
+Decision time: the comparator alone at slow and fast, inputs alternating between +1 and -1 mV
+through 1 kOhm with 1 pF, 40 fF on q and qb, from the strobe's 50% point to the first output's.
+Offset: signoff sim of the model testbench at slow with 20 samples.

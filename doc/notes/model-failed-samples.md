@@ -15,8 +15,11 @@ cause.
 
 ## Fix
 The latch is left free in the operating point. Its first strobe, 8 ns into the run, decides it,
-and the comparator search does not use a decision before 300 ns.
+and the comparator search does not use a decision before 300 ns. The present circuit then gave
+figures for all 20 samples at slow. The circuit before the OTA2 change, rerun the same way, still
+lost sample 14, which sat in dynamic gmin stepping for 8 minutes and was stopped, so the operating
+point stays fragile and a lost sample must be looked at, not dropped.
 
 ## Run
-The three failed decks by hand at slow, schematic, with and without the sink; then the model
-testbench at slow with 20 samples (see the design review, E4).
+The three failed decks by hand at slow, schematic, with and without the sink; then signoff sim
+of the model testbench at slow with 20 samples on the present circuit and on the one before.
