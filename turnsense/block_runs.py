@@ -62,8 +62,8 @@ MID_CODE = 31
 BEFORE_START = Cycle(code=MID_CODE)
 
 # Trim and gain steps, one integration each: (name, code, known input). They come first, in the
-# settled state of the operating point, because a reset release pulls vcmi down by some 0.25 V
-# and the trim taps take several cycles to recover. The codes lie near the middle of the array
+# settled state of the operating point, because a reset release still pulls vcmi down and moves
+# the trim taps by up to 0.5% in its first ph1. The codes lie near the middle of the array
 # and alternate about it, so v1 stays within about 2 mV of zero and the integrator's leak moves
 # no step by more than 0.2 uV (input-referred). The +4 mV cycles carry codes whose levels lie
 # about 2 and 4 mV below the middle.

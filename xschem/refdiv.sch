@@ -10,29 +10,26 @@ C {opin.sym} -200 -360 0 0 {name=p3 lab=vcmi}
 C {opin.sym} -200 -340 0 0 {name=p4 lab=vcmi2}
 C {opin.sym} -200 -320 0 0 {name=p5 lab=trimh}
 C {opin.sym} -200 -300 0 0 {name=p6 lab=triml}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R1 model=rppd w=1u l=136.5u b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R1 model=rppd w=4u l=136.5u b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l1 lab=vref}
 C {lab_pin.sym} 200 30 0 0 {name=l2 lab=trimh}
-T {8 uA from 0.6 V, vcmi at half of vref} 260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R2 model=rppd w=4u l=30.35u b=0 body=vss spiceprefix=X}
+T {32 uA from 0.6 V, vcmi at half of vref, 4.7 kOhm at the tap} 260 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R2 model=rppd w=16u l=31.32u b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l3 lab=trimh}
 C {lab_pin.sym} 620 30 0 0 {name=l4 lab=vcmi}
-T {half the 32 mV trim level difference, long so the heads stay small} 680 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R3 model=rppd w=4u l=30.35u b=0 body=vss spiceprefix=X}
+T {half the 32.8 mV trim level difference, long so the heads stay small} 680 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R3 model=rppd w=16u l=31.32u b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l5 lab=vcmi}
 C {lab_pin.sym} 1040 30 0 0 {name=l6 lab=triml}
 T {the other half} 1100 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 0 0 0 {name=R4 model=rppd w=1u l=16.2u b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1460 0 0 0 {name=R4 model=rppd w=4u l=16.2u b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l7 lab=triml}
 C {lab_pin.sym} 1460 30 0 0 {name=l8 lab=vcmi2}
 T {vcmi2 at 0.25 V} 1520 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1880 0 0 0 {name=R5 model=rppd w=1u l=120u b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1880 0 0 0 {name=R5 model=rppd w=4u l=120u b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 1880 -30 0 0 {name=l9 lab=vcmi2}
 C {lab_pin.sym} 1880 30 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=C1 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 -30 0 0 {name=l11 lab=vcmi}
-C {lab_pin.sym} 2300 30 0 0 {name=l12 lab=vss}
-T {3.8 pF holds vcmi against the Cs1 top plates} 2360 -60 0 0 0.2 0.2 {}
+T {vcmi has no reservoir capacitor. The Cs1 input plates move about 4.5 pC through vcmi at each reset edge, and a capacitor here only slows the recovery.} 2300 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l13 lab=vcmi2}
 C {lab_pin.sym} 200 230 0 0 {name=l14 lab=vss}

@@ -135,7 +135,7 @@ rounds. A verify ramp with the final code follows, and the loop is released with
 The whole sequence takes 159 cycles (80 us).
 
 The trim array has binary-weighted cmim caps of a 7.6 fF unit on each summing node, switched like
-Cs1, whose plates move between trimh and triml (32 mV apart, from an rppd divider on vref) in
+Cs1, whose plates move between trimh and triml (32.7 mV apart, from an rppd divider on vref) in
 opposite senses on the two sides. The levels are (2 code - 63) step / 2 with a step of about
 249 uV, so the search reaches offsets of +-7.84 mV and brings them within 200 uV.
 
