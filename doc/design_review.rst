@@ -183,19 +183,34 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        it out at the source (an input switch or a slower precharge in the comparator) is not done.
      - loop testbench (int2_headroom_mv and the v2 common mode at every corner).
    * - E2
-     - The first ph1 after a reset release moves Cs1's bottom plates from vref to the input, and
-       the 4.8 pC that the top plates then draw pulls vcmi, a tap of about 19 kOhm, from 0.30 V to
-       about 0.06 V. The trim taps follow, so trimh - triml is 9% high for three or four cycles.
+     - Each reset edge moves Cs1's input plates by about 0.6 V while its top plates sit on vcmi, a
+       tap of about 19 kOhm with 3.8 pF. The first ph1 after a release draws some 4 pC and pulls
+       vcmi from 0.30 V to 0.03 V. The trim taps follow (trimh - triml 3.7% high at the end of that
+       ph1 and 0.9% one cycle later, at typical), and the trim testbench measured its weights
+       there (249.4 uV), while the block runs read 244.0 uV settled, for a span of 7.88 mV. The
+       entry also left the summing nodes at 0.48 V after the reset at slow.
      - serious
-     - Not mended yet. The trim testbench measures its weights in that cycle, where the step reads
-       249.4 uV; settled, the block runs read 244.0 uV, for a span of 7.88 mV.
-     - trim testbench and the model testbench's trim weights, side by side; listed as open.
+     - The divider runs at 32 uA (4.7 kOhm at vcmi) with no capacitor on vcmi, and its trim taps
+       are 32.8 mV apart. The first ph1 after a release now moves the taps by 0.46% at slow and
+       the next cycle by nothing, and the reset leaves the summing nodes at 0.36 V at slow. The
+       trim testbench measures on settled cycles. Taking Cs1 out of the reset in sc1 would remove
+       the charge itself and is not done.
+     - trim testbench at every corner (signoff sim, schematic): step 248.7, 247.9 and 249.8 uV,
+       span 8.03, 8.01 and 8.07 mV at typical, slow and fast. The model testbench's trim_step_uv
+       reads 249.5 uV at typical (nominal); its carry from code 31 to 32 reads up to 1% above the
+       trim testbench's at fast, which stays open.
    * - E3
      - v1 at a reset release remembers the output before the reset (about 0.4% at fast), and with
-       mismatch its sigma over 40 samples at typical was 0.86 mV against 0.22 mV.
+       mismatch its sigma over 40 samples at typical was 0.86 mV against 0.22 mV. int_reset falls
+       20 ns into ph1, so the release cycle begins with 20 ns of the reset's ph1, which charges
+       Ci1 to vcmi - vref again while vcmi is moving.
      - serious
-     - Not mended yet; the vcmi droop of E2 during the reset is the first suspect.
-     - model testbench (v1_release_mv over 40 samples at slow); listed as open.
+     - The divider of E2 halved the sigma at slow, from 1.66 to 0.78 mV over 10 samples. Gating
+       the ph1 side of the reset in sc1 so that it cannot start in the release cycle brought a
+       version timed by the bench to 0.41 mV. That gating is not done, and what remains has no
+       fix yet.
+     - model testbench (v1_release_mv, 10 samples at slow with signoff sim, schematic; 40 at slow
+       in CI); listed as open.
    * - E4
      - The second integrator's offset had a sigma of 0.34 mV over 40 samples at typical, against
        0.3 mV.
