@@ -78,7 +78,7 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
      - serious
      - The trim testbench measures all six bit weights by one-cycle charge steps through the
        modulator's code bus, and takes step_uv from the largest carry step of all 63.
-     - trim testbench (step_uv over every carry, and the direct codes 31 and 63 against the sum of
+     - trim testbench (step_uv over every carry, and the direct codes 63 and 0 against the sum of
        the weights).
    * - Q2
      - No configuration of kind analog holds the drawn first integrator to DRC and LVS, so a layout
@@ -120,7 +120,8 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        fault aimed at them costs as much again at three corners.
      - moderate
      - 1.5e7 device evaluations or fewer for each short testbench. The trim testbench went from
-       63 to 41 cycles, and the trim array from 128 to 54 MOS.
+       63 to 41 and then 24 cycles (2.9e7 device evaluations), and the trim array from 128 to 54
+       MOS.
      - their printed counts; still 3e7 to 6e7 a run, listed as unmet.
    * - C5
      - Without mismatch every corner finds code 32, so the search has never met a real offset on

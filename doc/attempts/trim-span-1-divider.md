@@ -34,4 +34,7 @@ The block runs read the weights about 0.1% lower and the carry from code 31 to 3
 trim testbench: by 0.1% at slow, 0.3% at typical and 1% at fast, where their largest step passes
 250 uV. The trim testbench's jump in v1 from the end of one ph2 to the next ph1 stays within
 0.25 uV of its mean over every code at each corner, while the block runs' varies by 3 uV at fast,
-so the difference looks like the bench clocks of the block runs. It is not resolved.
+so the difference looks like the bench clocks of the block runs. In by-hand copies of both decks
+at fast, v1 was settled within 0.2 uV by 100 ns into ph1 and at the end of ph2 in both, so the
+read times are not the cause. The single step from code 31 to 30 alone already differs by 1.4%
+(246.8 uV of v1 in the trim testbench, 250.3 uV in the block runs). It is not resolved.
