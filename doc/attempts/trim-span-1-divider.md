@@ -36,5 +36,5 @@ trim testbench: by 0.1% at slow, 0.3% at typical and 1% at fast, where their lar
 0.25 uV of its mean over every code at each corner, while the block runs' varies by 3 uV at fast,
 so the difference looks like the bench clocks of the block runs. In by-hand copies of both decks
 at fast, v1 was settled within 0.2 uV by 100 ns into ph1 and at the end of ph2 in both, so the
-read times are not the cause. The single step from code 31 to 30 alone already differs by 1.4%
-(246.8 uV of v1 in the trim testbench, 250.3 uV in the block runs). It is not resolved.
+read times are not the cause. The one-cycle step at code 31 alone already differs by 1.4%
+(-246.8 uV of v1 in the trim testbench, -250.3 uV in the block runs). It is not resolved.
