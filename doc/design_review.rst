@@ -216,7 +216,9 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        version timed by the bench to 0.41 mV. That gating is not done, and what remains has no
        fix yet.
      - model testbench (v1_release_mv, 10 samples at slow with signoff sim, schematic; 40 at slow
-       in CI); listed as open.
+       in CI). With the first integrator extracted, 38 of 40 samples at slow give a mean of
+       4.97 mV and a sigma of 1.16 mV (signoff sim on 7d57c2a), so the drawn summing nodes add a
+       systematic part that the schematic did not have; listed as open.
    * - E4
      - The second integrator's offset had a sigma of 0.34 mV over 40 samples at typical, against
        0.3 mV.
@@ -227,7 +229,9 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        72.9, 64.5 and 69.7 deg at typical, slow and fast (59.4 deg with ss MOS and bcs passives).
      - model testbench (int2_offset_mv, signoff sim with 20 samples at slow, schematic);
        int2_ac and startup at three corners (startup 7.2, 11.7 and 2.0 mV at typical, slow and
-       fast). The 40-sample row is not added yet.
+       fast). Over 38 of 40 samples at slow with the first integrator extracted the sigma is
+       0.216 mV (signoff sim of the model testbench on 7d57c2a); the 40-sample row
+       int2_offset_sigma holds it.
    * - E5
      - Between the phases both DAC plates of the second integrator sit at vss while Cs2 and Cd2
        float, and at slow a top plate goes to -0.26 V, which forward-biases the switch junctions.
@@ -238,3 +242,22 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
      - By-hand deck at slow with the model testbench's wiring and the DAC enabled, schematic;
        int2_ac and startup at three corners. sc1 rests its DAC plates on vss in the same way and
        was not changed or measured here.
+   * - E6
+     - With the first integrator extracted, samples 10 and 15 of the 40 at slow stop in the model
+       testbench's operating point: dynamic gmin, gmin and source stepping fail and the transient
+       operating point does not end. The schematic lost other samples the same way before the
+       comparator's latch was freed.
+     - serious
+     - Not mended yet. The four sigma rows and cal_yield have no figure from those samples.
+     - model testbench (40 samples at slow in CI); listed as open.
+   * - E7
+     - With the first integrator extracted, the input-referred trim weights fall by about 0.6%
+       (a unit of 247.3 uV at typical, against 248.7 uV on the schematic), because Cs1's drawn
+       input plates carry their wiring while the trim array is still a schematic. The span then
+       misses at typical (7.989 mV) and slow (7.963 mV). The largest step is the carry from
+       code 1 to 2, since the LSB weight reads 0.3% below half of bit 1.
+     - serious
+     - Not mended yet. Raising the taps again does not fit, because the step spreads by 0.8% from
+       slow to fast and already reaches 249.1 uV at fast against its 250 uV limit. Drawing the
+       trim array beside Cs1, so both carry like wiring, is the next step.
+     - trim testbench at every corner (signoff sim on 0faf605, extracted); listed as open.

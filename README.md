@@ -20,62 +20,93 @@ ramps of the integrators with the input shorted. The trimmed offset is the headl
 
 ## Results
 
-All figures come from the schematics (kit devices with junction areas and cparasitic wire
-loads), simulated at the corners of the specification: typical (tt, 1.2 V, 27 C), slow (ss, wcs,
-1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 105 C). None comes from the model or a layout yet. Unless
-a row says otherwise, the run is `signoff run signoff/turnsense.toml` through `.ci/run` on a clean
-clone of commit a547111, with an empty HOME, named by its testbench. That run ended SIGNOFF OPEN:
-every row that failed is on the pending list (signoff/pending).
+The figures below come from `signoff sim` runs of single testbenches, each named by its commit,
+because the loop testbench costs an hour a corner and the circuit changed after the last loop
+runs. ota1 and sc1 are drawn, and every testbench that contains them simulates their extracted
+netlist (capacitance only); every other block is simulated from its schematic with junction
+areas and cparasitic wire loads. None of the figures comes from the model yet. The corners are
+typical (tt, 1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 105 C).
 
-| Row | Limit | Typical | Slow | Fast | Testbench |
-|---|---|---|---|---|---|
-| Offset after calibration (offset_cal) | +-200 uV | 120.1 uV | 120.7 uV | 119.0 uV | loop |
-| Ones at +20 mV less the ideal loop (ones20) | +-3 | +1 | (+1, typical only) | (0, typical only) | loop |
-| Ones at +40 mV less the ideal loop (ones40) | +-5 | -1 | -1 | 0 | loop |
-| First integrator headroom (int1_headroom) | 150 mV or more | 343.3 mV | 233.4 mV | 341.1 mV | loop |
-| Second integrator headroom (int2_headroom) | 150 mV or more | 144.6 mV, unmet | 111.1 mV, unmet | 145.3 mV, unmet | loop |
-| Power (power) | 600 uW or less | not met yet: needs the logic's power from the flow (378 uW analog) | (326 uW analog, typical only) | (434 uW analog, typical only) | loop |
-| First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 80.9 dB | 78.7 dB | int1_ac |
-| First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 77.5 deg | 73.1 deg | 69.9 deg | int1_ac |
-| First integrator settling to 0.1% (int1_settle) | 200 ns or less | 87.2 ns | 73.1 ns | 81.8 ns | int1_step |
-| Second integrator phase margin, worse phase (int2_pm) | 55 deg or more | 72.2 deg | 62.9 deg | 66.7 deg | int2_ac |
-| Common-mode error after a supply ramp (startup) | 50 mV or less | 3.7 mV | 4.4 mV | 3.7 mV | startup |
-| Largest trim step (trim_step) | 250 uV or less | 249.2 uV | 248.9 uV | 249.5 uV | trim |
-| Trim span (trim_span) | 8 mV or more | 8.04 mV | 8.03 mV | 8.05 mV | trim |
-| Trim reach, the extreme level itself (datasheet) | | 7.84 mV | 7.83 mV | 7.85 mV | trim |
+| Row | Limit | Typical | Slow | Fast | Netlist | Run |
+|---|---|---|---|---|---|---|
+| Offset after calibration (offset_cal) | +-200 uV | 120.2 uV | 120.7 uV | -22.2 uV | A, B | loop |
+| Ones at +20 mV less the ideal loop (ones20) | +-3 | +1 | (+1) | (-1) | A, B | loop |
+| Ones at +40 mV less the ideal loop (ones40) | +-5 | -1 | -1 | +1 | A, B | loop |
+| First integrator headroom (int1_headroom) | 150 mV or more | 332.9 mV | 265.6 mV | 359.9 mV | A, B | loop |
+| Second integrator headroom (int2_headroom) | 150 mV or more | 286.1 mV | 249.1 mV | 395.7 mV | A, B | loop |
+| Power (power) | 600 uW or less | pending: needs the logic's power (378 uW analog) | (326 uW analog) | (436 uW analog) | A, B | loop |
+| First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 81.0 dB | 78.7 dB | C | int1_ac |
+| First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 74.7 deg | 69.8 deg | 67.2 deg | C | int1_ac |
+| First integrator settling to 0.1% (int1_settle) | 200 ns or less | 86.3 ns | 72.2 ns | 75.5 ns | C | int1_step |
+| Second integrator phase margin, worse phase (int2_pm) | 55 deg or more | 72.9 deg | 64.0 deg | 69.7 deg | C | int2_ac |
+| Common-mode error after a supply ramp (startup) | 50 mV or less | 7.1 mV | 11.7 mV | 1.8 mV | C | startup |
+| Largest trim step (trim_step) | 250 uV or less | 248.5 uV | 248.7 uV | 249.1 uV | C | trim |
+| Trim span (trim_span) | 8 mV or more | 7.989 mV, unmet | 7.963 mV, unmet | 8.022 mV | C | trim |
+| Calibration yield (cal_yield) | 0.975 or more | | pending: the model is not built | | | model |
+| SNDR (sndr) | 68 dB or more | pending: the model is not built | | | | model |
+| Model against transistors (agreement) | +-3 | pending: the model is not built | | | | loop |
 
-The margins against the limits are smallest in the trim step (0.5 to 1.1 uV), the trim span
-(34 to 50 uV) and the second integrator's phase margin at slow (7.9 deg). Every corner found code
-32, since there is no mismatch in these runs. The modulator's ones counts at +20 mV and +40 mV are
-within one of the ideal loop's at every corner.
+Netlists and runs: A is commit 66fc9e1, all schematics before the first integrator was drawn and
+before the changes to OTA2, the comparator, sc2 and the divider (typical and slow). B is commit
+2d6dbcf, the first integrator extracted, before those same changes (fast). C is commit 0faf605,
+the circuit of this release with the first integrator extracted. Figures in parentheses belong
+to corners at which the specification does not hold the row. The loop testbench found code 32 at
+typical and slow (A) and code 31 at fast (B), where the extracted first integrator adds an
+offset of its own.
 
-The second integrator's headroom misses its limit at every corner, by 5 mV at typical and fast and
-by 39 mV at slow. In the +40 mV run its positive output reaches 1.055 V at typical, 145 mV from
-vdd, while the startup testbench shows only 4 mV of common-mode error at the end of reset, so the
-error builds up in operation. Its common-mode loop is not mended yet, and the row stands in
-signoff/pending. The power row also needs the logic's power from the flow. The analog supply
-power over the +20 mV run, with the logic's output buffers, is given in parentheses.
+The margins are smallest in the trim rows. The trim step spreads by 0.8% from slow to fast, and
+with the first integrator extracted the input-referred trim unit fell by about 0.6%, because
+Cs1's drawn input plates carry their wiring while the trim array is still a schematic. The span
+therefore misses at typical and slow, and it stands in signoff/pending with its analysis.
+
+The calibration budget's sigmas come from the model testbench's block runs with 40 fixed-seed
+mismatch samples at slow (signoff sim on commit 7d57c2a, first integrator extracted). Samples 10
+and 15 stop in their operating point, so the figures are over 38 samples, and the four rows stand
+in signoff/pending until every sample runs.
+
+| Block run (40 samples at slow, 38 ran) | Budget (sigma) | Mean | Sigma | Range |
+|---|---|---|---|---|
+| OTA1 input offset (ota1_offset_sigma) | 0.25 mV | 0.033 mV | 0.194 mV | -0.359 to 0.397 mV |
+| v1 at a reset release (v1_release_sigma) | 0.22 mV | 4.97 mV | 1.16 mV, unmet | 2.78 to 7.39 mV |
+| Second integrator offset (int2_offset_sigma) | 0.3 mV | -0.073 mV | 0.216 mV | -0.559 to 0.352 mV |
+| Comparator offset (comp_offset_sigma) | 1.5 mV | -0.010 mV | 0.944 mV | -1.68 to 2.15 mV |
+| First integrator offset, raw, before trim | | -0.008 mV | 0.246 mV | -0.482 to 0.489 mV |
+| Largest trim step | | 250.8 uV | 1.85 uV | 247.7 to 254.9 uV |
+| Trim extremes | | +-7.778 mV | 0.006 mV | 7.766 to 7.794 mV |
+
+v1 at a reset release is 5 mV on average with the first integrator extracted, against a few
+microvolts on the schematic, and its spread is five times the budget. The reset's release
+timing in sc1 and the drawn summing nodes are the causes found so far (design review rows E3 and
+E7); neither is mended yet.
 
 The plots below come from `make run` (`signoff sim` of the loop testbench at typical) of commit
-a547111, whose figures equal the CI run's at typical. They are drawn by doc/plots/make_plots.py
-(`make plots`).
+a547111, on an earlier circuit, and are drawn by doc/plots/make_plots.py (`make plots`).
 
 ![Start-up calibration: v1 and the trim code](doc/plots/calibration.png)
 
 ![The loop at +20 mV and +40 mV: v1, v2 and the ones density](doc/plots/loop.png)
 
 The worse phase is ph1 for both integrators at every corner. The trim step is the largest of the
-carry steps computed from all six measured bit weights; the codes 31 and 63, measured directly,
-agree with the sum of the weights within 2 uV at every corner. The rows of the model, the
-agreement, the logic and the flow are not built yet and stand in signoff/pending.
+carry steps computed from all six measured bit weights, measured on settled cycles; codes 63 and
+0, measured directly, check the sum of the weights.
 
-At the crossings of the ranges, the short testbenches gave, on an earlier circuit (before the
-logic moved to ph1, which the int1_ac, int2_ac and int1_step testbenches do not contain): slow
-process at 1.08 V and 105 C, int1_settle 102.5 ns, startup 4.1 mV, trim_step 249.1 uV, trim_span
-8.04 mV, int1_pm 73.3 deg, int1_gain 78.3 dB, int2_pm 66.8 deg; fast process at 1.08 V and 0 C,
-int1_settle 74.5 ns, startup 2.4 mV, trim_step 249.8 uV, trim_span 8.05 mV, int1_pm 75.4 deg,
-int1_gain 80.6 dB, int2_pm 70.2 deg. The crossings have not been run on this release's circuit,
-and fast process at 1.08 V and 105 C has never been run; both are on the pending list.
+### Crossings
+
+Each block's short testbenches were run once at the crossings of the specification's ranges
+(`make crossings`, signoff sim of benches/crossings.toml on commit 7d57c2a, first integrator
+extracted). Every row not listed here is met at every crossing.
+
+| Row | ff, 1.08 V, 105 C | ss, 1.08 V, 105 C | ff, 1.08 V, 0 C | ss MOS, bcs passives | ff MOS, wcs passives |
+|---|---|---|---|---|---|
+| int1_pm | 66.1 deg | 70.5 deg | 72.5 deg | 61.8 deg | 75.2 deg |
+| int2_pm | 68.4 deg | 67.9 deg | 72.3 deg | 58.9 deg | 75.3 deg |
+| int1_settle | 73.3 ns | 96.8 ns | 72.4 ns | 69.4 ns | 108.6 ns |
+| startup | 2.3 mV | 9.5 mV | 4.7 mV | 11.9 mV | 2.0 mV |
+| trim_step | 249.2 uV | 247.8 uV | 250.05 uV, unmet | 268.0 uV, unmet | 247.7 uV |
+| trim_span | 8.024 mV | 7.961 mV, unmet | 8.018 mV | 7.965 mV, unmet | 7.966 mV, unmet |
+
+With ss MOS and bcs passives the bit weights lose their binary ratio (bit 1 less bit 0 is
+268 uV), which the trim testbench does not yet tell apart from an error of its own measurement.
 
 ## Layout
 
@@ -110,25 +141,26 @@ of the rows, had 0.32 pF and 0.23 pF there and gave 68.6 deg.
 
 ## CPU time
 
-ngspice's own counts and analysis time of each run in the CI run above (one thread a run, the
-runs in parallel on eight cores):
+Every testbench prints ngspice's own counts (`rusage all`) and the MOS count of its netlist, and
+their product as device_evaluations. From the runs named above:
 
-| Testbench | Typical | Slow | Fast |
-|---|---|---|---|
-| loop: Newton iterations | 1318359 | 1283970 | 1300236 |
-| loop: accepted, rejected time points | 241879, 94047 | 238454, 93895 | 238668, 92634 |
-| loop: analysis time | 79.7 min | 77.9 min | 79.7 min |
-| int1_step | 7.7 min | 7.4 min | 7.8 min |
-| trim | 10.7 min | 9.8 min | 10.6 min |
-| startup | 7.3 min | 6.6 min | 6.7 min |
-| int1_ac, int2_ac | 2 s or less | 2 s or less | 2 s or less |
+| Testbench | Newton iterations | Accepted, rejected points | MOS | Device evaluations | Budget |
+|---|---|---|---|---|---|
+| loop, typical (A) | 1308801 | 244769, 94929 | 430 | 5.6e8 | 1.5e8, unmet |
+| loop, slow (A) | 1295815 | 241258, 97519 | 430 | 5.6e8 | 1.5e8, unmet |
+| loop, fast (B) | 1378727 | 256187, 102857 | 432 | 6.0e8 | 1.5e8, unmet |
+| int1_step (C) | 120652 to 122915 | 27424, 7763 at typical | 424 | 5.1e7 to 5.2e7 | 1.5e7, unmet |
+| trim (C) | 67355 to 70781 | 12996, 5090 at typical | 420 | 2.8e7 to 3.0e7 | 1.5e7, unmet |
+| startup (C) | 116262 to 131640 | 22704, 8669 at typical | 400 | 4.7e7 to 5.3e7 | 1.5e7, unmet |
+| int1_ac, int2_ac (C) | 1514 to 3060 | | 296 | 4.5e5 to 9.1e5 | 1.5e7 |
+| model, a sample (7d57c2a) | 18328 (nominal, slow) | 3834, 1237 | 340 | 6.2e6 to 6.7e6 | 8e6 |
 
-The whole CI run took 80 minutes. With its 560 MOS (counted from the netlists, since the
-testbench does not print the count yet), the loop testbench comes to about 7.3e8 device
-evaluations (iterations times MOS) at each corner, where the plan allows 1.5e8. `make run`
-took 70 CPU-minutes at typical when run alone. The design note "loop: the testbench ran eight
-times over its CPU time" has what was cut so far. The MOS count of each testbench and the rows
-that will hold the device evaluations are not built yet and stand in signoff/pending.
+The loop testbench took 57 to 64 minutes of analysis a corner, one thread each. Where its time
+points fall, and the three attempts to cut them, are recorded in doc/attempts/ (loop-cost-1 to
+loop-cost-3): the clock generator's transitions set most points, and every looser tolerance
+stopped the co-simulation at some corner. Those budgets stay unmet and listed in
+signoff/pending. Rows of the configuration hold the budgets that are met: int1_ac and int2_ac
+at 1.5e7 and a model testbench sample at 8e6.
 
 ## Ports
 

@@ -23,3 +23,9 @@ point stays fragile and a lost sample must be looked at, not dropped.
 ## Run
 The three failed decks by hand at slow, schematic, with and without the sink; then signoff sim
 of the model testbench at slow with 20 samples on the present circuit and on the one before.
+
+## With the first integrator extracted
+The extracted netlist changes the order and number of the mismatch draws. Over 40 samples at
+slow (signoff sim of the model testbench on 7d57c2a), samples 10 and 15 fail in the same way:
+dynamic gmin, gmin and source stepping fail, and the transient operating point does not end.
+Not mended yet; the four sigma rows stand in signoff/pending until every sample runs.
