@@ -261,3 +261,13 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        slow to fast and already reaches 249.1 uV at fast against its 250 uV limit. Drawing the
        trim array beside Cs1, so both carry like wiring, is the next step.
      - trim testbench at every corner (signoff sim on 0faf605, extracted); listed as open.
+   * - E8
+     - On the circuit of this release the calibrated offset misses at typical (-333.6 uV, code
+       30) and fast (-281.5 uV, code 30). v1 at every reset release is 5.2 to 6.0 mV at typical,
+       and each ramp of the search takes it for offset. The extracted loop at fast before the
+       changes to the divider, OTA2, the comparator and sc2 gave -22.2 uV with code 31.
+     - serious
+     - Not mended yet. Which change moved v1(0) is not found; gating sc1's reset so that its ph1
+       side cannot start in the release cycle (E3) is the mend in view.
+     - loop testbench at every corner (offset_uv and v1_release1_uv to v1_release8_uv); listed as
+       open.

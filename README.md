@@ -20,21 +20,22 @@ ramps of the integrators with the input shorted. The trimmed offset is the headl
 
 ## Results
 
-The figures below come from `signoff sim` runs of single testbenches, each named by its commit,
-because the loop testbench costs an hour a corner and the circuit changed after the last loop
-runs. ota1 and sc1 are drawn, and every testbench that contains them simulates their extracted
-netlist (capacitance only); every other block is simulated from its schematic with junction
-areas and cparasitic wire loads. None of the figures comes from the model yet. The corners are
-typical (tt, 1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 105 C).
+The figures below come from `signoff run signoff/turnsense.toml` through `.ci/run` on a clean
+clone of commit 2365466 with an empty HOME, which ended SIGNOFF FAIL on offset_cal alone, a row
+then missing from signoff/pending and now listed there. ota1 and sc1 are drawn, and every
+testbench that contains them simulates their extracted netlist (capacitance only); every other
+block is simulated from its schematic with junction areas and cparasitic wire loads. None of the
+figures comes from the model yet. The corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs,
+1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 105 C).
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Offset after calibration (offset_cal) | +-200 uV | 120.2 uV | 120.7 uV | -22.2 uV | A, B | loop |
-| Ones at +20 mV less the ideal loop (ones20) | +-3 | +1 | (+1) | (-1) | A, B | loop |
-| Ones at +40 mV less the ideal loop (ones40) | +-5 | -1 | -1 | +1 | A, B | loop |
-| First integrator headroom (int1_headroom) | 150 mV or more | 332.9 mV | 265.6 mV | 359.9 mV | A, B | loop |
-| Second integrator headroom (int2_headroom) | 150 mV or more | 286.1 mV | 249.1 mV | 395.7 mV | A, B | loop |
-| Power (power) | 600 uW or less | pending: needs the logic's power (378 uW analog) | (326 uW analog) | (436 uW analog) | A, B | loop |
+| Offset after calibration (offset_cal) | +-200 uV | -333.6 uV, unmet | -92.1 uV | -281.5 uV, unmet | C | loop |
+| Ones at +20 mV less the ideal loop (ones20) | +-3 | 0 | (+1) | (0) | C | loop |
+| Ones at +40 mV less the ideal loop (ones40) | +-5 | 0 | -1 | 0 | C | loop |
+| First integrator headroom (int1_headroom) | 150 mV or more | 335.0 mV | 238.7 mV | 347.1 mV | C | loop |
+| Second integrator headroom (int2_headroom) | 150 mV or more | 399.8 mV | 314.6 mV | 392.6 mV | C | loop |
+| Power (power) | 600 uW or less | pending: needs the logic's power (376 uW analog) | (323 uW analog) | (433 uW analog) | C | loop |
 | First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 81.0 dB | 78.7 dB | C | int1_ac |
 | First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 74.7 deg | 69.8 deg | 67.2 deg | C | int1_ac |
 | First integrator settling to 0.1% (int1_settle) | 200 ns or less | 86.3 ns | 72.2 ns | 75.5 ns | C | int1_step |
@@ -46,13 +47,17 @@ typical (tt, 1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V
 | SNDR (sndr) | 68 dB or more | pending: the model is not built | | | | model |
 | Model against transistors (agreement) | +-3 | pending: the model is not built | | | | loop |
 
-Netlists and runs: A is commit 66fc9e1, all schematics before the first integrator was drawn and
-before the changes to OTA2, the comparator, sc2 and the divider (typical and slow). B is commit
-2d6dbcf, the first integrator extracted, before those same changes (fast). C is commit 0faf605,
-the circuit of this release with the first integrator extracted. Figures in parentheses belong
-to corners at which the specification does not hold the row. The loop testbench found code 32 at
-typical and slow (A) and code 31 at fast (B), where the extracted first integrator adds an
-offset of its own.
+Netlist C is the circuit of commit 2365466, with the first integrator extracted. Figures in
+parentheses belong to corners at which the specification does not hold the row. The loop
+testbench found code 30 at typical and fast and code 31 at slow, where every corner found 32 on
+the schematic.
+
+The calibrated offset misses at typical and fast. v1 at every reset release sits at 5.2 to
+6.0 mV at typical and 2.1 to 3.7 mV at fast, where the schematic gave tens of microvolts, and
+each 16-cycle ramp takes that release error for offset. A loop run at fast on commit 2d6dbcf,
+with the first integrator already extracted but before the changes to the divider, OTA2, the
+comparator and sc2, gave -22.2 uV with code 31, so the change that moved v1(0) is not yet found
+(design review row E8).
 
 The margins are smallest in the trim rows. The trim step spreads by 0.8% from slow to fast, and
 with the first integrator extracted the input-referred trim unit fell by about 0.6%, because
@@ -60,7 +65,7 @@ Cs1's drawn input plates carry their wiring while the trim array is still a sche
 therefore misses at typical and slow, and it stands in signoff/pending with its analysis.
 
 The calibration budget's sigmas come from the model testbench's block runs with 40 fixed-seed
-mismatch samples at slow (signoff sim on commit 7d57c2a, first integrator extracted). Samples 10
+mismatch samples at slow (the CI run above, and the same figures from signoff sim on commit 7d57c2a). Samples 10
 and 15 stop in their operating point, so the figures are over 38 samples, and the four rows stand
 in signoff/pending until every sample runs.
 
@@ -142,20 +147,20 @@ of the rows, had 0.32 pF and 0.23 pF there and gave 68.6 deg.
 ## CPU time
 
 Every testbench prints ngspice's own counts (`rusage all`) and the MOS count of its netlist, and
-their product as device_evaluations. From the runs named above:
+their product as device_evaluations. From the CI run above, and for int1_step and trim from signoff sim of 0faf605, the same circuit:
 
 | Testbench | Newton iterations | Accepted, rejected points | MOS | Device evaluations | Budget |
 |---|---|---|---|---|---|
-| loop, typical (A) | 1308801 | 244769, 94929 | 430 | 5.6e8 | 1.5e8, unmet |
-| loop, slow (A) | 1295815 | 241258, 97519 | 430 | 5.6e8 | 1.5e8, unmet |
-| loop, fast (B) | 1378727 | 256187, 102857 | 432 | 6.0e8 | 1.5e8, unmet |
+| loop, typical (C) | 1363678 | 260763, 101730 | 432 | 5.9e8 | 1.5e8, unmet |
+| loop, slow (C) | 1384036 | 261971, 108990 | 432 | 6.0e8 | 1.5e8, unmet |
+| loop, fast (C) | 1397445 | 259720, 103065 | 432 | 6.0e8 | 1.5e8, unmet |
 | int1_step (C) | 120652 to 122915 | 27424, 7763 at typical | 424 | 5.1e7 to 5.2e7 | 1.5e7, unmet |
 | trim (C) | 67355 to 70781 | 12996, 5090 at typical | 420 | 2.8e7 to 3.0e7 | 1.5e7, unmet |
 | startup (C) | 116262 to 131640 | 22704, 8669 at typical | 400 | 4.7e7 to 5.3e7 | 1.5e7, unmet |
 | int1_ac, int2_ac (C) | 1514 to 3060 | | 296 | 4.5e5 to 9.1e5 | 1.5e7 |
 | model, a sample (7d57c2a) | 18328 (nominal, slow) | 3834, 1237 | 340 | 6.2e6 to 6.7e6 | 8e6 |
 
-The loop testbench took 57 to 64 minutes of analysis a corner, one thread each. Where its time
+The whole CI run took 58 minutes on eight cores, most of it the loop testbench, one thread a corner. Where its time
 points fall, and the three attempts to cut them, are recorded in doc/attempts/ (loop-cost-1 to
 loop-cost-3): the clock generator's transitions set most points, and every looser tolerance
 stopped the co-simulation at some corner. Those budgets stay unmet and listed in
