@@ -53,7 +53,8 @@ testbench found code 30 at typical and fast and code 31 at slow, where every cor
 the schematic.
 
 The calibrated offset misses at typical and fast. v1 at every reset release sits at 5.2 to
-6.0 mV at typical and 2.1 to 3.7 mV at fast, where the schematic gave tens of microvolts, and
+6.0 mV at typical and 2.1 to 3.7 mV at fast, where the schematic (commit 66fc9e1, typical) gave
+-11 uV at the first release and 0.06 to 1.7 mV after the search's ramps, and
 each 16-cycle ramp takes that release error for offset. A loop run at fast on commit 2d6dbcf,
 with the first integrator already extracted but before the changes to the divider, OTA2, the
 comparator and sc2, gave -22.2 uV with code 31, so the change that moved v1(0) is not yet found

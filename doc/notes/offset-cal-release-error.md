@@ -4,7 +4,8 @@
 On the circuit with the first integrator extracted and the divider, OTA2, comparator and sc2
 changes in, the loop testbench's verify ramp reads -333.6 uV at typical and -281.5 uV at fast
 (codes 30, 31 and 30 at typical, slow and fast; CI run of 2365466). v1 at every reset release is
-5.2 to 6.0 mV at typical and 2.1 to 3.7 mV at fast.
+5.2 to 6.0 mV at typical and 2.1 to 3.7 mV at fast, where the schematic (66fc9e1, typical) gave
+-11 uV at the first release and 0.06 to 1.7 mV after the search's ramps.
 
 ## Cause
 Over a 16-cycle ramp, v2 collects a2 N v1(0) beside a1 a2 Vos N(N-1)/2, so a release error of
