@@ -45,7 +45,13 @@ def merge(lines):
         group["fingers"] += 1
         for name in group["sums"]:
             group["sums"][name] += value(params[name])
-        group["extra"].update({k: v for k, v in params.items() if k not in group["sums"] and k != "l"})
+        # ng and m are 1 here (checked above) and are written from the count; any other parameter
+        # must agree between the fingers, or the merged device would carry one finger's value
+        for name, text in params.items():
+            if name in group["sums"] or name in ("l", "ng", "m"):
+                continue
+            if group["extra"].setdefault(name, text) != text:
+                raise ValueError(f"fingers of {group['name']} differ in {name}: {line.strip()}")
 
     text = []
     for item in out:

@@ -49,3 +49,19 @@ def test_other_lengths_devices_and_capacitors_pass():
 def test_a_finger_with_a_multiplier_is_refused():
     with pytest.raises(ValueError):
         merge_fingers.merge(["X0 a g s s sg13_lv_nmos w=1u l=1u m=2\n"])
+
+
+def test_a_finger_that_names_its_own_ng_gets_it_once():
+    lines = ["X0 a g s s sg13_lv_nmos w=1u l=1u ng=1 m=1 ad=1p as=1p pd=1u ps=1u\n",
+             "X1 s g a s sg13_lv_nmos w=1u l=1u ng=1 m=1 ad=1p as=1p pd=1u ps=1u\n"]
+    words = devices(merge_fingers.merge(lines))[0]
+    names = [word.split("=")[0] for word in words[6:]]
+    assert names.count("ng") == 1 and "m" not in names
+    assert dict(word.split("=") for word in words[6:])["ng"] == "2"
+
+
+def test_fingers_that_differ_in_another_parameter_are_refused():
+    lines = ["X0 a g s s sg13_lv_nmos w=1u l=1u ad=1p as=1p pd=1u ps=1u pre_layout=0\n",
+             "X1 s g a s sg13_lv_nmos w=1u l=1u ad=1p as=1p pd=1u ps=1u pre_layout=1\n"]
+    with pytest.raises(ValueError):
+        merge_fingers.merge(lines)
