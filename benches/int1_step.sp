@@ -11,9 +11,8 @@ xref vref 0 bench_reference
 
 * Reset for 33 cycles, then from cycle 33: x = +0.5 -0.5 alternating with y set against it, so
 * that cycles 34 to 38 each step v1 by a full 0.3 V (x - y = +-1.5 DAC levels).
-* The input changes in the middle of ph2, after it was sampled. y and int_reset change 20 ns
-* after the edge, early in ph1, where the comparator decides and the search logic, clocked by
-* ph1, changes its outputs.
+* The input changes in the middle of ph2, after it was sampled. y changes 20 ns after the edge,
+* early in ph1, where the comparator decides; int_reset goes through the modulator's retiming flop.
 vinput vinp_src 0 pwl(0 50m 17375n 50m 17376n -50m 17875n -50m 17876n 50m
 + 18375n 50m 18376n -50m 18875n -50m 18876n 50m)
 rinput vinp_src vinp 2
@@ -21,10 +20,13 @@ vground vinn_src 0 0
 rground vinn_src vinn 2
 vy y_src 0 pwl(0 0 16520n 0 16520.2n {vdd} 17020n {vdd} 17020.2n 0 17520n 0 17520.2n {vdd}
 + 18020n {vdd} 18020.2n 0 18520n 0 18520.2n {vdd} 19020n {vdd} 19020.2n 0)
-vreset reset_src 0 pwl(0 {vdd} 16520n {vdd} 16520.2n 0)
+* int_reset falls a cycle ahead, and the modulator's retiming flop, here too, ends the reset as
+* ph2 of cycle 32 ends.
+vreset reset_src 0 pwl(0 {vdd} 16020n {vdd} 16020.2n 0)
 
 xb_y y y_src vdd 0 sg13g2_buf_2
-xb_reset int_reset reset_src vdd 0 sg13g2_buf_2
+xb_reset int_reset_d reset_src vdd 0 sg13g2_buf_2
+xreset int_reset ph2b int_reset_d vdd vdd 0 sg13g2_dfrbpq_2
 xb_short short 0 vdd 0 sg13g2_buf_2
 xb_enable dac_enable vdd vdd 0 sg13g2_buf_2
 xb_search search 0 vdd 0 sg13g2_buf_2

@@ -24,7 +24,7 @@ xdut vdd 0 vinp vinn vref ibias clk rst_n cal_start bitstream ready
 * too small at points that moved with every change of the deck, in the ramp at slow and in the
 * loop at typical and fast. Looser abstol and chgtol stopped the run in the same way.
 .option method=gear reltol=1e-4 rshunt=1e12
-.save v(clk) v(bitstream) v(ready) v(xdut.int_reset) v(vinp) v(vinn) v(vdd)
+.save v(clk) v(bitstream) v(ready) v(xdut.xmod.reset_q) v(vinp) v(vinn) v(vdd)
 + v(xdut.xmod.v1p) v(xdut.xmod.v1n) v(xdut.xmod.v2p) v(xdut.xmod.v2n)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsupply)
 
@@ -54,7 +54,8 @@ run
 let clk = v(clk)
 let bitstream = v(bitstream)
 let ready = v(ready)
-let int_reset = v(xdut.int_reset)
+* the integrators' reset as the modulator's retiming flop gives it, one cycle after the logic's
+let int_reset = v(xdut.xmod.reset_q)
 let vin = v(vinp)-v(vinn)
 let v1 = v(xdut.xmod.v1p)-v(xdut.xmod.v1n)
 let v2 = v(xdut.xmod.v2p)-v(xdut.xmod.v2n)

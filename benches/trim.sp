@@ -19,7 +19,9 @@ rground vinn_src vinn 2
 * reset release, then codes 31 32 30 34 27, 23 at +4 mV, 23, 15 at +4 mV, 63 and 0.
 * The measured codes lie near the middle of the array, so v1 stays within a few mV and the
 * integrator's leak does not move the steps. Codes 63 and 0 come last and only check superposition.
-vreset reset_src 0 pwl(0n {vdd} 4020n {vdd} 4020.2n 0)
+* int_reset falls a cycle ahead, as the logic drops it: the modulator's retiming flop ends the
+* integrators' reset as ph2 of cycle 7 ends.
+vreset reset_src 0 pwl(0n {vdd} 3520n {vdd} 3520.2n 0)
 vshort short_src 0 pwl(0n {vdd} 9520n {vdd} 9520.2n 0 10020n 0 10020.2n {vdd} 10520n {vdd}
 + 10520.2n 0 11020n 0 11020.2n {vdd})
 vcode0 code0_src 0 pwl(0n {vdd} 4020n {vdd} 4020.2n 0 4520n 0 4520.2n {vdd} 5020n {vdd} 5020.2n 0

@@ -8,6 +8,10 @@
 // 18-cycle ramp. One more ramp with the final code serves as the verify ramp, and after a last reset
 // cycle with the DAC enabled the modulator runs and its decisions leave on bitstream.
 // In the modulator, clk is ph1 of the clock generator, so every output changes early in ph1.
+// int_reset is the exception: the modulator retimes it with a flop at the end of ph2, so that each
+// reset covers whole cycles, and it therefore leaves here one cycle ahead of the cycles it resets.
+// It is high in the cycle before each reset cycle: every Settle cycle but the last, and the last
+// cycle of every ramp.
 module turnsense_search (
     input  logic       clk,
     input  logic       rst_n,
@@ -87,10 +91,11 @@ module turnsense_search (
       case (phase)
         Settle:
         if (count == SettleCycles) begin
-          phase  <= Ramp;
-          count  <= '0;
-          trim   <= trial;
-          search <= 1'b1;
+          phase     <= Ramp;
+          count     <= '0;
+          trim      <= trial;
+          search    <= 1'b1;
+          int_reset <= 1'b0;
         end else begin
           count <= count + 1'b1;
         end
@@ -98,7 +103,7 @@ module turnsense_search (
         Ramp:
         if (ramp_end) begin
           count     <= '0;
-          int_reset <= 1'b1;
+          int_reset <= 1'b0;
           if (step == SearchSteps) begin
             phase      <= Release;
             short      <= 1'b0;
@@ -110,7 +115,7 @@ module turnsense_search (
           end
         end else begin
           count     <= count + 1'b1;
-          int_reset <= 1'b0;
+          int_reset <= count == LastRampCycle - 1'b1;
         end
 
         Release: begin

@@ -24,6 +24,9 @@ NGSPICE_MINUTES = 30
 
 PERIOD = 500e-9
 CONTROL_DELAY = 20e-9
+# The modulator retimes int_reset with a flop at the end of ph2, so it changes in the non-overlap
+# before ph1, between PH2_FALL and PH1_RISE below.
+RESET_DELAY = 5e-9
 READ_DELAY = 200e-9
 LATE_READ = 480e-9
 KNOWN_INPUT = 4e-3
@@ -119,13 +122,13 @@ def pwl(points, width=8):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-def control_wave(initial, values, high="{vdd}"):
-    """Piecewise-linear control that takes each cycle's value 20 ns into its ph1."""
+def control_wave(initial, values, high="{vdd}", delay=CONTROL_DELAY):
+    """Piecewise-linear control that takes each cycle's value at a delay into the cycle."""
     levels = [high if value else "0" for value in [initial, *values]]
     points = [(0.0, levels[0])]
     for cycle in range(len(values)):
         if levels[cycle + 1] != levels[cycle]:
-            change = cycle * PERIOD + CONTROL_DELAY
+            change = cycle * PERIOD + delay
             points += [(change, levels[cycle]), (change + 0.2e-9, levels[cycle + 1])]
     return pwl(points)
 
@@ -194,8 +197,9 @@ def deck(header, netlist):
     stop = steps["dac"] * PERIOD + LATE_READ + 10e-9
     search_time = SLOT_END - SLOT_START - EDGE
 
-    def control(name, value):
-        return f"v{name} {name}_src 0 {control_wave(value(BEFORE_START), [value(cycle) for cycle in cycles])}"
+    def control(name, value, delay=CONTROL_DELAY):
+        wave = control_wave(value(BEFORE_START), [value(cycle) for cycle in cycles], delay=delay)
+        return f"v{name} {name}_src 0 {wave}"
 
     text = f"""* turnsense model: block runs of one mismatch sample
 
@@ -240,8 +244,9 @@ rph2b ph2b_src ph2b {PHASE_RESISTANCE}
 rph2e ph2e_src ph2e {PHASE_RESISTANCE}
 rstrobe strobe_src strobe {PHASE_RESISTANCE}
 
-* controls through kit buffers, changed 20 ns into ph1 as the search logic changes them
-{control("int_reset", lambda cycle: cycle.reset)}
+* controls through kit buffers, changed 20 ns into ph1 as the search logic changes them, but
+* int_reset in the non-overlap before ph1, as the modulator's retiming flop gives it
+{control("int_reset", lambda cycle: cycle.reset, delay=RESET_DELAY)}
 {control("short", lambda cycle: not cycle.known_input)}
 {control("dac_enable", lambda cycle: cycle.y is not None)}
 {control("y", lambda cycle: cycle.y == 1)}
@@ -283,7 +288,10 @@ bhold8 xint2.xota.cm 0 i='v(hold)*(v(vref)-0.5*(v(v2p)+v(v2n)))'
 bhold9 xint2.xsc.bp 0 i='v(hold)*(v(xint2.xsc.bp)-0.5*(v(v1p)+v(v1n)))'
 bhold10 xint2.xsc.bn 0 i='v(hold)*(v(xint2.xsc.bn)-0.5*(v(v1p)+v(v1n)))'
 
-.option method=gear reltol=1e-4
+* rshunt puts 1 TOhm from every node to ground, which moves a held 4 pF plate by under 0.1 uV in
+* a cycle. Without it, the operating point of samples 10 and 15 at slow (first integrator
+* extracted) failed every gmin and source stepping, and the transient operating point never ended.
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(v1p) v(v1n) v(v2p) v(v2n) v(xint1.sump) v(xint1.sumn) v(vd)
 .tran 1n {number(stop)} 0 25n
 
