@@ -288,10 +288,7 @@ bhold8 xint2.xota.cm 0 i='v(hold)*(v(vref)-0.5*(v(v2p)+v(v2n)))'
 bhold9 xint2.xsc.bp 0 i='v(hold)*(v(xint2.xsc.bp)-0.5*(v(v1p)+v(v1n)))'
 bhold10 xint2.xsc.bn 0 i='v(hold)*(v(xint2.xsc.bn)-0.5*(v(v1p)+v(v1n)))'
 
-* rshunt puts 1 TOhm from every node to ground, which moves a held 4 pF plate by under 0.1 uV in
-* a cycle. Without it, the operating point of samples 10 and 15 at slow (first integrator
-* extracted) failed every gmin and source stepping, and the transient operating point never ended.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .save v(v1p) v(v1n) v(v2p) v(v2n) v(xint1.sump) v(xint1.sumn) v(vd)
 .tran 1n {number(stop)} 0 25n
 

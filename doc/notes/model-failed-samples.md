@@ -29,3 +29,12 @@ The extracted netlist changes the order and number of the mismatch draws. Over 4
 slow (signoff sim of the model testbench on 7d57c2a), samples 10 and 15 fail in the same way:
 dynamic gmin, gmin and source stepping fail, and the transient operating point does not end.
 Not mended yet; the four sigma rows stand in signoff/pending until every sample runs.
+
+## Tried since
+With 1 TOhm from every node to ground (option rshunt), samples 10 and 15 at slow reached their
+operating point by dynamic gmin stepping, but samples 12, 17, 24 and 38 then failed in the same
+way (signoff sim of the model testbench at slow, 40 samples, with int_reset retimed). A transient
+operating point with its own 1 ns step, or with the supplies ramped over 1 us, ended in "timestep
+too small" at node ibias for samples 12 and 17 (by-hand copies of their decks). Which samples fail
+moves with any change of the deck, so the operating point itself is ill-conditioned, and rshunt
+was not kept.
