@@ -10,19 +10,19 @@ C {opin.sym} -200 -360 0 0 {name=p3 lab=vcmi}
 C {opin.sym} -200 -340 0 0 {name=p4 lab=vcmi2}
 C {opin.sym} -200 -320 0 0 {name=p5 lab=trimh}
 C {opin.sym} -200 -300 0 0 {name=p6 lab=triml}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R1 model=rppd w=4u l=136.5u b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R1 model=rppd w=4u l=142.37u b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l1 lab=vref}
 C {lab_pin.sym} 200 30 0 0 {name=l2 lab=trimh}
 T {32 uA from 0.6 V, vcmi at half of vref, 4.7 kOhm at the tap} 260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R2 model=rppd w=16u l=31.32u b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R2 model=rppd w=64u l=32.14u b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l3 lab=trimh}
 C {lab_pin.sym} 620 30 0 0 {name=l4 lab=vcmi}
-T {half the 32.8 mV trim level difference, long so the heads stay small} 680 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R3 model=rppd w=16u l=31.32u b=0 body=vss spiceprefix=X}
+T {half the 8.41 mV trim level difference for the 29.7 fF unit. Long so the fixed heads stay under 1%, as a head does not follow the sheet corner.} 680 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R3 model=rppd w=64u l=32.14u b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l5 lab=vcmi}
 C {lab_pin.sym} 1040 30 0 0 {name=l6 lab=triml}
-T {the other half} 1100 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 0 0 0 {name=R4 model=rppd w=4u l=16.2u b=0 body=vss spiceprefix=X}
+T {the other half. R1 and R4 took what R2 and R3 lost, so vcmi, vcmi2 and the 32 uA stay.} 1100 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 0 0 0 {name=R4 model=rppd w=4u l=22.075u b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l7 lab=triml}
 C {lab_pin.sym} 1460 30 0 0 {name=l8 lab=vcmi2}
 T {vcmi2 at 0.25 V} 1520 -60 0 0 0.2 0.2 {}
