@@ -44,7 +44,9 @@ extracted):
 | ss MOS, bcs passives | no value: the run stopped with 'timestep too small' on clk at 0.456 us | no value |
 | ff MOS, wcs passives | 248.50 | 8.005 |
 
-The startup and int1_step testbenches at typical were running when this record was written.
+`signoff sim signoff/turnsense.toml startup int1_step --corner typical -j 2`, first integrator
+extracted, gave int1_settle 100.5 ns (limit 200 ns, 86.3 ns on commit 2365466), slower with the
+1.9 pF array on each summing node, and startup 7.06 mV (limit 50 mV, 7.1 mV before).
 
 ## Figure
 Both rows are met at the three corners with 8.41 mV taps, by 0.10 uV on the step at fast and by
