@@ -12,10 +12,9 @@ xbias ibias vdd bench_bias
 xref vref 0 bench_reference
 xshunt vinp vinn shunt_top 0 bench_shunt
 
-* vcmi at the divider's nominal tap (0.30 V) and its output resistance
+* vcmi at the divider's nominal tap (0.30 V) and its output resistance, with no capacitor
 vcmi vcmi_raw 0 0.3
-rcmi vcmi_raw vcmi 20k
-ccmi vcmi 0 3.7p
+rcmi vcmi_raw vcmi 4.7k
 
 * clock phases and controls held for the phase under test
 vph1 ph1 0 {ph1_level}
@@ -44,8 +43,8 @@ xsc1 vdd 0 vinp vinn vref vcmi sump1 sumn1 v1p v1n ph1 ph1b ph1e ph2 ph2b ph2e
 .param sample_switch='clock_phase == 1 ? 1 : 1e12'
 rtrimp sump1 trimp {trim_switch}
 rtrimn sumn1 trimn {trim_switch}
-xtrimp trimp 0 cap_cmim w=2.2u l=2.2u m=64
-xtrimn trimn 0 cap_cmim w=2.2u l=2.2u m=64
+xtrimp trimp 0 cap_cmim w=4.4u l=4.4u m=64
+xtrimn trimn 0 cap_cmim w=4.4u l=4.4u m=64
 rsamplep v1p samplep {sample_switch}
 rsamplen v1n samplen {sample_switch}
 xsamplep 0 samplep cap_cmim w=10.49u l=10.49u m=3

@@ -24,9 +24,11 @@ The reset does not remember much of the output before it: in sample 6 at slow, v
 before the reset moved v1(0) by 0.04 mV against v1 of -1.3 mV before it.
 
 ## Fix
-Not done here, because it lies in sc1. The ph1 side of the reset (the gates g_rref, and the input
-gates that int_reset blocks in ph1) should see int_reset only in a ph1 that began with it
-asserted, for example through int_reset AND NOT a copy of int_reset latched in ph2, while the ph2
-side keeps int_reset itself. The first ph1 after the release is then a plain sampling phase. What
-is left (0.41 mV over 10 samples) is the mismatch of what the reset stores and of the switches
-that open as it ends, and still needs its own fix.
+The reset is retimed in the modulator rather than gated in sc1. A kit flip-flop clocked by ph2b
+hands int_reset to both integrators about 1 ns after ph2 falls, in the non-overlap before ph1,
+and the search logic raises int_reset one cycle ahead to make up for it. Every reset cycle is then
+a whole ph1 and ph2, and the first ph1 after it is a plain sampling phase. sc1 and its layout did
+not change. In the model testbench at typical (nominal, first integrator extracted) v1(0) fell from
+3.99 mV to 0.21 mV. What is left under mismatch (0.49 mV over 33 samples at slow) is the mismatch
+of what the reset stores and of the switches that open as it ends, and still needs its own fix
+(attempt "v1 at a reset release, attempt 2").
