@@ -211,14 +211,14 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        20 ns into ph1, so the release cycle begins with 20 ns of the reset's ph1, which charges
        Ci1 to vcmi - vref again while vcmi is moving.
      - serious
-     - The divider of E2 halved the sigma at slow, from 1.66 to 0.78 mV over 10 samples. Gating
-       the ph1 side of the reset in sc1 so that it cannot start in the release cycle brought a
-       version timed by the bench to 0.41 mV. That gating is not done, and what remains has no
-       fix yet.
-     - model testbench (v1_release_mv, 10 samples at slow with signoff sim, schematic; 40 at slow
-       in CI). With the first integrator extracted, 38 of 40 samples at slow give a mean of
-       4.97 mV and a sigma of 1.16 mV (signoff sim on 7d57c2a), so the drawn summing nodes add a
-       systematic part that the schematic did not have; listed as open.
+     - The divider of E2 halved the sigma at slow, from 1.66 to 0.78 mV over 10 samples. The
+       integrators' reset now passes through a kit flip-flop clocked by ph2b, so it changes in
+       the non-overlap before ph1 and covers whole cycles, and the search logic raises int_reset
+       a cycle ahead to make up for it. With the first integrator extracted, v1(0) fell from
+       3.99 to 0.21 mV at typical (nominal) and the sigma at slow from 1.16 to 0.49 mV (33 of 40
+       samples). What remains is the mismatch of what the reset stores and has no fix yet.
+     - model testbench (v1_release_mv, 40 samples at slow in CI); loop testbench
+       (v1_release1_uv to v1_release8_uv). Listed as open.
    * - E4
      - The second integrator's offset had a sigma of 0.34 mV over 40 samples at typical, against
        0.3 mV.
@@ -248,7 +248,9 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        operating point does not end. The schematic lost other samples the same way before the
        comparator's latch was freed.
      - serious
-     - Not mended yet. The four sigma rows and cal_yield have no figure from those samples.
+     - Not mended yet. The four sigma rows and cal_yield have no figure from those samples. With
+       1 TOhm from every node to ground, samples 10 and 15 converged and four others failed
+       instead, so the operating point is ill-conditioned and the option was not kept.
      - model testbench (40 samples at slow in CI); listed as open.
    * - E7
      - With the first integrator extracted, the input-referred trim weights fall by about 0.6%
@@ -257,17 +259,22 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        misses at typical (7.989 mV) and slow (7.963 mV). The largest step is the carry from
        code 1 to 2, since the LSB weight reads 0.3% below half of bit 1.
      - serious
-     - Not mended yet. Raising the taps again does not fit, because the step spreads by 0.8% from
-       slow to fast and already reaches 249.1 uV at fast against its 250 uV limit. Drawing the
-       trim array beside Cs1, so both carry like wiring, is the next step.
-     - trim testbench at every corner (signoff sim on 0faf605, extracted); listed as open.
+     - The 0.8% spread of the step from slow to fast came from the kit's MIM edge term, which does
+       not follow the cap corner and was 4.6% of the 2.2 um trim unit against 0.7% of a Cs1 unit.
+       The unit is now 4.4 um (2.4% edge) and the taps 8.41 mV apart at the same divider current.
+       The mean step spreads by 0.22%, and both rows are met at every corner by 0.10 uV on the
+       step at fast and 4 uV on the span at slow. Each summing node carries 1.9 pF of array in
+       ph2 instead of 0.49 pF, so int1_settle rose from 86.3 to 100.5 ns at typical.
+     - trim testbench at every corner (signoff sim of the trim array's change, first integrator
+       extracted: step 249.56, 248.74 and 249.90 uV, span 8.010, 8.004 and 8.021 mV at typical,
+       slow and fast). At the crossings the step misses at ff and 1.08 V (listed).
    * - E8
-     - On the circuit of this release the calibrated offset misses at typical (-333.6 uV, code
-       30) and fast (-281.5 uV, code 30). v1 at every reset release is 5.2 to 6.0 mV at typical,
-       and each ramp of the search takes it for offset. The extracted loop at fast before the
-       changes to the divider, OTA2, the comparator and sc2 gave -22.2 uV with code 31.
+     - On the circuit of 2365466 the calibrated offset missed at typical (-333.6 uV, code 30) and
+       fast (-281.5 uV, code 30). v1 at every reset release was 5.2 to 6.0 mV at typical, and
+       each ramp of the search took it for offset.
      - serious
-     - Not mended yet. Which change moved v1(0) is not found; gating sc1's reset so that its ph1
-       side cannot start in the release cycle (E3) is the mend in view.
-     - loop testbench at every corner (offset_uv and v1_release1_uv to v1_release8_uv); listed as
-       open.
+     - Mended by the retimed reset of E3. The loop testbench at every corner (signoff sim of
+       10ded74, with the trim array before E7's mend, first integrator extracted) gave -80.2,
+       -85.8 and -27.4 uV at typical, slow and fast, each with code 31, and v1 at the releases
+       within -0.9 to +1.5 mV.
+     - loop testbench at every corner (offset_uv and v1_release1_uv to v1_release8_uv).
