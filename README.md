@@ -203,14 +203,20 @@ cycle after. Over N cycles v2 holds a1 a2 Vos N(N-1)/2, so the comparator's own 
 rounds. A verify ramp with the final code follows, and the loop is released with one more reset.
 The whole sequence takes 159 cycles (80 us).
 
-The trim array has binary-weighted cmim caps of a 7.6 fF unit on each summing node, switched like
-Cs1, whose plates move between trimh and triml (32.7 mV apart, from an rppd divider on vref) in
-opposite senses on the two sides. The levels are (2 code - 63) step / 2 with a step of about
+The trim array has binary-weighted cmim caps of a 29.7 fF unit (4.4 um square) on each summing
+node, switched like Cs1, whose plates move between trimh and triml (8.41 mV apart, from an rppd
+divider on vref) in opposite senses on the two sides. The unit is that large because the kit's MIM
+edge term does not follow the cap corner, and on a small unit it moved the step by 0.8% between
+the corners. The levels are (2 code - 63) step / 2 with a step of about
 249 uV, so the search reaches offsets of +-7.84 mV and brings them within 200 uV.
 
 The logic's outputs reach the analog through kit buffers. The logic is clocked by ph1 from the
 clock generator, so its outputs change early in ph1 and never while a top plate is on a summing
-node.
+node. int_reset is the exception. A kit flip-flop in the modulator, clocked by ph2b, retimes it to
+the non-overlap before ph1, so every reset covers a whole ph1 and ph2, and the logic raises it a
+cycle ahead to make up for the flop. Taken straight from the logic, the reset ended 20 ns into
+ph1, and that short reset ph1 left v1 about 4 mV from zero at each release, which the search took
+for offset.
 
 ## Running
 
