@@ -1,8 +1,8 @@
 # int1_step: operating point
 
 ## Symptom
-A DC operating point of the int1_step testbench, taken in ph2 of a reset, fails at typical and
-slow and lands on a dead state at fast. At typical and slow, dynamic gmin, gmin and source stepping
+A DC operating point of the int1_step testbench, taken in ph2 of a reset with the CMFB nodes held
+at 1 A per volt, fails at typical and slow and lands on a dead state at fast. At typical and slow, dynamic gmin, gmin and source stepping
 all fail and the transient operating point either stops with a time step too small or does not
 end. At fast it converges with no current in the OTAs.
 
@@ -23,6 +23,8 @@ ngspice each:
 | holds, rshunt=1e12, slow | failed, transient operating point did not end |
 | holds, rshunt=1e12, fast | converged to cm nodes at 8.95 V, outputs at vdd, OTA1's vbp at 2.08 V |
 | the same with nodesets of vdd - 0.45 V on the cm and vbp nodes, fast and slow | unchanged |
+| holds, CMFB holds at 1 uA per volt, rshunt=1e12, fast | converged by dynamic gmin, outputs at vref |
+| the same, slow | converged by source stepping as .op, but failed in the testbench's transient, which fell back on a transient operating point |
 
 ## Cause
 Not found. With the flop's nodes held the flop itself cannot be bistable, so the replacement by a
@@ -33,5 +35,7 @@ outputs down, and cm runs to 9 V. vbp above the supply probably comes from the C
 leaking from that cm, which was not checked.
 
 ## Fix
-None yet. The int1_step testbench keeps its supply ramp and 33 reset cycles (attempt
-"int1_step cost, attempt 1").
+The CMFB holds push only 1 uA per volt, and the deck sets rshunt=1e12. Typical and fast then reach
+a sound operating point. Slow still fails every stepping and reaches its operating point through
+ngspice's transient fallback, whose figures agree with the old testbench (attempt "int1_step cost,
+attempt 1"), so the cause at slow stays open.
