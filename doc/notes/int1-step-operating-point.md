@@ -2,9 +2,9 @@
 
 ## Symptom
 A DC operating point of the int1_step testbench, taken in ph2 of a reset with the CMFB nodes held
-at 1 A per volt, fails at typical and slow and lands on a dead state at fast. At typical and slow, dynamic gmin, gmin and source stepping
-all fail and the transient operating point either stops with a time step too small or does not
-end. At fast it converges with no current in the OTAs.
+at 1 A per volt, fails at typical and slow and lands on a dead state at fast. At typical and slow,
+dynamic gmin, gmin and source stepping all fail and the transient operating point either stops
+with a time step too small or does not end. At fast it converges with no current in the OTAs.
 
 ## Runs
 By-hand .op decks built from the testbench's own run folders, first integrator extracted, one
