@@ -58,8 +58,11 @@ The note "int1_step: operating point" lists the decks that were tried.
 | CMFB holds at 1 A per volt, rshunt, 2 reset cycles, typical | figures within 0.07%, 5.3 uV and 0.6 mV, 1.41e7 |
 | CMFB holds at 1 A per volt, rshunt, 2 reset cycles, fast | operating point with no current in the OTAs, step_mv 0.45, settle_ns 212 |
 | CMFB holds at 1 A per volt, rshunt, slow | transient operating point did not end within 3 to 4 CPU-minutes |
+| CMFB holds at 1 uA per volt, no rshunt, typical | transient operating point stopped with a time step too small, no figures |
+| CMFB holds at 1 uA per volt, no rshunt, slow | transient fallback as with rshunt, settle_ns 73.026, v1_release_uv -394.36, 1.59e7 |
 | uic, 20 ns supply ramp, holds kept on for 230 or 730 ns, typical (by-hand decks) | over 5 CPU-minutes for 300 ns with the CMFB holds at 1 A per volt; at 3e-5 A per volt OTA1's output common mode swung between 0.14 and 0.80 V and ended near 0 V |
 
 ## Open
 - Slow is 10% over budget because its operating point fails before the transient fallback.
-- Whether rshunt is still needed with the weaker CMFB holds was not run.
+- rshunt stays, because without it the operating point at typical fails even with the weaker
+  CMFB holds.
