@@ -4,26 +4,25 @@
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 
-vsupply vdd 0 {vdd}
+vsupply vdd 0 pwl(0 0 1u {vdd})
 xclock clk 0 bench_clock vhigh={vdd}
 xbias ibias vdd bench_bias
 xref vref 0 bench_reference
 
-* Reset for 2 cycles from an operating point in ph2 of a reset, then from cycle 2: x = +0.5 -0.5
-* alternating with y set against it, so that cycles 3 to 7 each step v1 by a full 0.3 V
-* (x - y = +-1.5 DAC levels).
+* Reset for 33 cycles, then from cycle 33: x = +0.5 -0.5 alternating with y set against it, so
+* that cycles 34 to 38 each step v1 by a full 0.3 V (x - y = +-1.5 DAC levels).
 * The input changes in the middle of ph2, after it was sampled. y changes 20 ns after the edge,
 * early in ph1, where the comparator decides; int_reset goes through the modulator's retiming flop.
-vinput vinp_src 0 pwl(0 50m 1875n 50m 1876n -50m 2375n -50m 2376n 50m
-+ 2875n 50m 2876n -50m 3375n -50m 3376n 50m)
+vinput vinp_src 0 pwl(0 50m 17375n 50m 17376n -50m 17875n -50m 17876n 50m
++ 18375n 50m 18376n -50m 18875n -50m 18876n 50m)
 rinput vinp_src vinp 2
 vground vinn_src 0 0
 rground vinn_src vinn 2
-vy y_src 0 pwl(0 0 1020n 0 1020.2n {vdd} 1520n {vdd} 1520.2n 0 2020n 0 2020.2n {vdd}
-+ 2520n {vdd} 2520.2n 0 3020n 0 3020.2n {vdd} 3520n {vdd} 3520.2n 0)
+vy y_src 0 pwl(0 0 16520n 0 16520.2n {vdd} 17020n {vdd} 17020.2n 0 17520n 0 17520.2n {vdd}
++ 18020n {vdd} 18020.2n 0 18520n 0 18520.2n {vdd} 19020n {vdd} 19020.2n 0)
 * int_reset falls a cycle ahead, and the modulator's retiming flop, here too, ends the reset as
-* ph2 of cycle 1 ends.
-vreset reset_src 0 pwl(0 {vdd} 520n {vdd} 520.2n 0)
+* ph2 of cycle 32 ends.
+vreset reset_src 0 pwl(0 {vdd} 16020n {vdd} 16020.2n 0)
 
 xb_y y y_src vdd 0 sg13g2_buf_2
 xb_reset int_reset_d reset_src vdd 0 sg13g2_buf_2
@@ -51,27 +50,9 @@ xint2 vdd 0 ibias2 v1p v1n vref vcmi2 v2p v2n
 + g_in g_inb g_mid g_midb g_rref g_rrefb g_rout g_routb sel_p nsel_p sel_n nsel_n int2
 xcomp vdd 0 v2p v2n strobe q qb comp
 
-* Initial conditions of a settled reset, held only for the operating point, which lies in ph2.
-* Both OTAs sit in unity gain through Ci and the Cs level shifter, with their summing nodes
-* about their common-mode tap and each CMFB node where its outputs sit at vref. The retiming
-* flop's slave latch holds its state in ph2, so its stored node is held asserted.
-* The CMFB holds push only 1 uA per volt. At 1 A per volt the operating point at fast landed on
-* a state with no current in the OTAs and cm at 9 V.
-vhold hold 0 pwl(0 1 0.2n 0)
-bhold1 xint1.sump 0 i='v(hold)*(v(xint1.sump)-v(vcmi)-0.5*(v(v1p)-v(v1n)))'
-bhold2 xint1.sumn 0 i='v(hold)*(v(xint1.sumn)-v(vcmi)+0.5*(v(v1p)-v(v1n)))'
-bhold3 xint1.xota.cm 0 i='1e-6*v(hold)*(v(vref)-0.5*(v(v1p)+v(v1n)))'
-bhold4 xint2.sump 0 i='v(hold)*(v(xint2.sump)-v(vcmi2)-0.5*(v(v2p)-v(v2n)))'
-bhold5 xint2.sumn 0 i='v(hold)*(v(xint2.sumn)-v(vcmi2)+0.5*(v(v2p)-v(v2n)))'
-bhold6 xint2.xota.cm 0 i='1e-6*v(hold)*(v(vref)-0.5*(v(v2p)+v(v2n)))'
-bhold7 xreset.net5 0 i='v(hold)*(v(xreset.net5)-v(vdd))'
-
-* Without rshunt, and with the CMFB holds at 1 A per volt, the operating point failed at typical.
-* 1 TOhm from every node moves a held 4 pF plate by under 0.1 uV in a cycle. At slow it still
-* fails, and ngspice falls back on a transient operating point with the holds in place.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .save v(v1p) v(v1n) v(ph2) v(vdd) v(xint1.sump) v(xint1.sumn)
-.tran 1n 4u 0 2n
+.tran 1n 19.5u 0 2n uic
 
 
 .control
@@ -81,16 +62,16 @@ let half = 0.5*vecmax(v(vdd))
 
 * reset release: summing-node common mode and v1 as the first cycle after it starts
 let sum_cm = (v(xint1.sump)+v(xint1.sumn))/2
-meas tran sum_cm_release find sum_cm at=1200n
-meas tran v1_release find v1 at=1200n
+meas tran sum_cm_release find sum_cm at=16700n
+meas tran v1_release find v1 at=16700n
 let sum_cm_mv = 1000*sum_cm_release
 let v1_release_uv = 1e6*v1_release
 print sum_cm_mv
 print v1_release_uv
 let settle_ns = 0
 let worst_step = 0
-* the positive steps in cycles 5 and 7, the negative ones in 4 and 6
-foreach cycle 4 5 6 7
+* the positive steps in cycles 36 and 38, the negative ones in 35 and 37
+foreach cycle 35 36 37 38
   let start = $cycle*500n+250n
   let stop = $cycle*500n+480n
   meas tran phase_start when v(ph2)=$&half rise=1 from=$&start
