@@ -276,5 +276,6 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
      - Mended by the retimed reset of E3. The loop testbench at every corner (signoff sim of
        10ded74, with the trim array before E7's mend, first integrator extracted) gave -80.2,
        -85.8 and -27.4 uV at typical, slow and fast, each with code 31, and v1 at the releases
-       within -0.9 to +1.5 mV.
+       within -0.9 to +1.5 mV. With E7's mend (signoff sim on 24b6ad7) it gave 138.6, 133.6
+       and 168.8 uV, each with code 32.
      - loop testbench at every corner (offset_uv and v1_release1_uv to v1_release8_uv).

@@ -20,9 +20,8 @@ ramps of the integrators with the input shorted. The trimmed offset is the headl
 
 ## Results
 
-The figures below come from `signoff run signoff/turnsense.toml` through `.ci/run` on a clean
-clone of commit 2365466 with an empty HOME, which ended SIGNOFF FAIL on offset_cal alone, a row
-then missing from signoff/pending and now listed there. ota1 and sc1 are drawn, and every
+The figures below come from `signoff sim` of each testbench at each corner on the circuit of
+commit 56bb439, one testbench at one corner at a time. ota1 and sc1 are drawn, and every
 testbench that contains them simulates their extracted netlist (capacitance only); every other
 block is simulated from its schematic with junction areas and cparasitic wire loads. None of the
 figures comes from the model yet. The corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs,
@@ -30,60 +29,61 @@ figures comes from the model yet. The corners are typical (tt, 1.2 V, 27 C), slo
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Offset after calibration (offset_cal) | +-200 uV | -333.6 uV, unmet | -92.1 uV | -281.5 uV, unmet | C | loop |
-| Ones at +20 mV less the ideal loop (ones20) | +-3 | 0 | (+1) | (0) | C | loop |
-| Ones at +40 mV less the ideal loop (ones40) | +-5 | 0 | -1 | 0 | C | loop |
-| First integrator headroom (int1_headroom) | 150 mV or more | 335.0 mV | 238.7 mV | 347.1 mV | C | loop |
-| Second integrator headroom (int2_headroom) | 150 mV or more | 399.8 mV | 314.6 mV | 392.6 mV | C | loop |
-| Power (power) | 600 uW or less | pending: needs the logic's power (376 uW analog) | (323 uW analog) | (433 uW analog) | C | loop |
-| First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 81.0 dB | 78.7 dB | C | int1_ac |
-| First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 74.7 deg | 69.8 deg | 67.2 deg | C | int1_ac |
-| First integrator settling to 0.1% (int1_settle) | 200 ns or less | 86.3 ns | 72.2 ns | 75.5 ns | C | int1_step |
-| Second integrator phase margin, worse phase (int2_pm) | 55 deg or more | 72.9 deg | 64.0 deg | 69.7 deg | C | int2_ac |
-| Common-mode error after a supply ramp (startup) | 50 mV or less | 7.1 mV | 11.7 mV | 1.8 mV | C | startup |
-| Largest trim step (trim_step) | 250 uV or less | 248.5 uV | 248.7 uV | 249.1 uV | C | trim |
-| Trim span (trim_span) | 8 mV or more | 7.989 mV, unmet | 7.963 mV, unmet | 8.022 mV | C | trim |
+| Offset after calibration (offset_cal) | +-200 uV | 138.6 uV | 133.6 uV | 168.8 uV | E | loop |
+| Ones at +20 mV less the ideal loop (ones20) | +-3 | 0 | (+1) | (0) | E | loop |
+| Ones at +40 mV less the ideal loop (ones40) | +-5 | 0 | -1 | +1 | E | loop |
+| First integrator headroom (int1_headroom) | 150 mV or more | 337.5 mV | 230.9 mV | 371.9 mV | E | loop |
+| Second integrator headroom (int2_headroom) | 150 mV or more | 400.5 mV | 299.0 mV | 419.1 mV | E | loop |
+| Power (power) | 600 uW or less | pending: needs the logic's power (376 uW analog) | (323 uW analog) | (434 uW analog) | E | loop |
+| First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 81.0 dB | 78.7 dB | E | int1_ac |
+| First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 74.7 deg | 69.8 deg | 67.2 deg | E | int1_ac |
+| First integrator settling to 0.1% (int1_settle) | 200 ns or less | 100.5 ns | 96.9 ns | 91.3 ns | E | int1_step |
+| Second integrator phase margin, worse phase (int2_pm) | 55 deg or more | 72.9 deg | 64.0 deg | 69.7 deg | E | int2_ac |
+| Common-mode error after a supply ramp (startup) | 50 mV or less | 7.06 mV | 11.7 mV | 1.9 mV | E | startup |
+| Largest trim step (trim_step) | 250 uV or less | 249.56 uV | 248.74 uV | 249.90 uV | E | trim |
+| Trim span (trim_span) | 8 mV or more | 8.010 mV | 8.004 mV | 8.021 mV | E | trim |
 | Calibration yield (cal_yield) | 0.975 or more | | pending: the model is not built | | | model |
 | SNDR (sndr) | 68 dB or more | pending: the model is not built | | | | model |
 | Model against transistors (agreement) | +-3 | pending: the model is not built | | | | loop |
 
-Netlist C is the circuit of commit 2365466, with the first integrator extracted. Figures in
-parentheses belong to corners at which the specification does not hold the row. The loop
-testbench found code 30 at typical and fast and code 31 at slow, where every corner found 32 on
-the schematic.
+Netlist E is the circuit of commit 56bb439, with the first integrator extracted. The trim
+figures, and int1_settle and startup at typical, come from the same circuit on the branch commit
+91eca68, before the documents and the int1_alone testbench changed. Figures in parentheses
+belong to corners at which the specification does not hold the row. The loop testbench found
+code 32 at every corner.
 
-The calibrated offset misses at typical and fast. v1 at every reset release sits at 5.2 to
-6.0 mV at typical and 2.1 to 3.7 mV at fast, where the schematic (commit 66fc9e1, typical) gave
--11 uV at the first release and 0.06 to 1.7 mV after the search's ramps, and
-each 16-cycle ramp takes that release error for offset. A loop run at fast on commit 2d6dbcf,
-with the first integrator already extracted but before the changes to the divider, OTA2, the
-comparator and sc2, gave -22.2 uV with code 31, so the change that moved v1(0) is not yet found
-(design review row E8).
+The calibrated offset is met at every corner since the integrators' reset was retimed to whole
+cycles (design review rows E3 and E8). Before, the reset ended 20 ns into ph1, v1 sat 5 to 6 mV
+from zero at every release at typical, and each ramp took that for offset (-333.6 uV at typical,
+CI run of 2365466). v1 at the eight releases now lies between -0.74 and +1.26 mV over the
+three corners. The residue sits 9 to 44 uV beyond half a step (about 125 uV) at every corner,
+all of the same sign, so the margin is smallest at fast (31 uV). With the trim array before its
+change (2.2 um unit) the same testbench gave -80.2, -85.8 and -27.4 uV with code 31 (signoff sim
+on 10ded74).
 
-The margins are smallest in the trim rows. The trim step spreads by 0.8% from slow to fast, and
-with the first integrator extracted the input-referred trim unit fell by about 0.6%, because
-Cs1's drawn input plates carry their wiring while the trim array is still a schematic. The span
-therefore misses at typical and slow, and it stands in signoff/pending with its analysis.
+The margins are smallest in the trim rows: 0.10 uV on the step at fast and 4 uV on the span at
+slow. The trim unit is 4.4 um, because the kit's MIM edge term, which does not follow the cap
+corner, spread the step of the 2.2 um unit by 0.8% between slow and fast (design review row E7).
 
 The calibration budget's sigmas come from the model testbench's block runs with 40 fixed-seed
-mismatch samples at slow (the CI run above, and the same figures from signoff sim on commit 7d57c2a). Samples 10
-and 15 stop in their operating point, so the figures are over 38 samples, and the four rows stand
-in signoff/pending until every sample runs.
+mismatch samples at slow (signoff sim of the model testbench on commit 24b6ad7, the same
+circuit). Sample 15 fails its operating point, so the figures are over 39 samples, and the four
+rows stand in signoff/pending until every sample runs.
 
-| Block run (40 samples at slow, 38 ran) | Budget (sigma) | Mean | Sigma | Range |
+| Block run (40 samples at slow, 39 ran) | Budget (sigma) | Mean | Sigma | Range |
 |---|---|---|---|---|
-| OTA1 input offset (ota1_offset_sigma) | 0.25 mV | 0.033 mV | 0.194 mV | -0.359 to 0.397 mV |
-| v1 at a reset release (v1_release_sigma) | 0.22 mV | 4.97 mV | 1.16 mV, unmet | 2.78 to 7.39 mV |
-| Second integrator offset (int2_offset_sigma) | 0.3 mV | -0.073 mV | 0.216 mV | -0.559 to 0.352 mV |
-| Comparator offset (comp_offset_sigma) | 1.5 mV | -0.010 mV | 0.944 mV | -1.68 to 2.15 mV |
-| First integrator offset, raw, before trim | | -0.008 mV | 0.246 mV | -0.482 to 0.489 mV |
-| Largest trim step | | 250.8 uV | 1.85 uV | 247.7 to 254.9 uV |
-| Trim extremes | | +-7.778 mV | 0.006 mV | 7.766 to 7.794 mV |
+| OTA1 input offset (ota1_offset_sigma) | 0.25 mV | 0.024 mV | 0.199 mV | -0.359 to 0.397 mV |
+| v1 at a reset release (v1_release_sigma) | 0.22 mV | 0.239 mV | 0.504 mV, unmet | -0.613 to 1.319 mV |
+| Second integrator offset (int2_offset_sigma) | 0.3 mV | -0.069 mV | 0.214 mV | -0.560 to 0.352 mV |
+| Comparator offset (comp_offset_sigma) | 1.5 mV | -0.027 mV | 0.937 mV | -1.68 to 2.15 mV |
+| First integrator offset, raw, before trim | | -0.021 mV | 0.323 mV | -0.637 to 0.603 mV |
+| Largest trim step | | 253.5 uV | 0.83 uV | 252.0 to 255.0 uV |
+| Trim extremes | | +-7.826 mV | 0.005 mV | 7.815 to 7.837 mV |
 
-v1 at a reset release is 5 mV on average with the first integrator extracted, against a few
-microvolts on the schematic, and its spread is five times the budget. The reset's release
-timing in sc1 and the drawn summing nodes are the causes found so far (design review rows E3 and
-E7); neither is mended yet.
+The retimed reset took the 5 mV mean out of v1 at a release, and its spread fell from 1.16 to
+0.50 mV, still more than twice the budget. What is left is the mismatch of what the reset stores
+and of the switches that open as it ends (attempt "v1 at a reset release, attempt 2"). The block
+runs read the largest trim step about 2% above the trim testbench, which is not yet explained.
 
 The plots below come from `make run` (`signoff sim` of the loop testbench at typical) of commit
 a547111, on an earlier circuit, and are drawn by doc/plots/make_plots.py (`make plots`).
@@ -99,20 +99,23 @@ carry steps computed from all six measured bit weights, measured on settled cycl
 ### Crossings
 
 Each block's short testbenches were run once at the crossings of the specification's ranges
-(`make crossings`, signoff sim of benches/crossings.toml on commit 7d57c2a, first integrator
-extracted). Every row not listed here is met at every crossing.
+(signoff sim of benches/crossings.toml, first integrator extracted): int1_ac, int2_ac, int1_step
+and startup on commit 56bb439, and trim on the branch commit 91eca68 with the same circuit. Every
+row not listed here is met at every crossing.
 
 | Row | ff, 1.08 V, 105 C | ss, 1.08 V, 105 C | ff, 1.08 V, 0 C | ss MOS, bcs passives | ff MOS, wcs passives |
 |---|---|---|---|---|---|
 | int1_pm | 66.1 deg | 70.5 deg | 72.5 deg | 61.8 deg | 75.2 deg |
 | int2_pm | 68.4 deg | 67.9 deg | 72.3 deg | 58.9 deg | 75.3 deg |
-| int1_settle | 73.3 ns | 96.8 ns | 72.4 ns | 69.4 ns | 108.6 ns |
+| int1_settle | 93.8 ns | 125.9 ns | 86.5 ns | 66.1 ns | 126.1 ns |
 | startup | 2.3 mV | 9.5 mV | 4.7 mV | 11.9 mV | 2.0 mV |
-| trim_step | 249.2 uV | 247.8 uV | 250.05 uV, unmet | 268.0 uV, unmet | 247.7 uV |
-| trim_span | 8.024 mV | 7.961 mV, unmet | 8.018 mV | 7.965 mV, unmet | 7.966 mV, unmet |
+| trim_step | 250.08 uV, unmet | 248.44 uV | 250.47 uV, unmet | no figure | 248.50 uV |
+| trim_span | 8.021 mV | 8.001 mV | 8.020 mV | no figure | 8.005 mV |
 
-With ss MOS and bcs passives the bit weights lose their binary ratio (bit 1 less bit 0 is
-268 uV), which the trim testbench does not yet tell apart from an error of its own measurement.
+With ss MOS and bcs passives the trim testbench stopped with a time step too small on clk during
+power-up, so it gave no figure. At ff and 1.08 V the step misses by up to 0.47 uV. The tap spacing
+cannot meet both trim rows there, because the carry from code 1 to 2 reads 1.3 to 1.6 uV above the
+mean step and the mean step still spreads by 0.22% between the corners.
 
 ## Layout
 
@@ -148,25 +151,27 @@ of the rows, had 0.32 pF and 0.23 pF there and gave 68.6 deg.
 ## CPU time
 
 Every testbench prints ngspice's own counts (`rusage all`) and the MOS count of its netlist, and
-their product as device_evaluations. From the CI run above, and for int1_step and trim from signoff sim of 0faf605, the same circuit:
+their product as device_evaluations. From the signoff sim runs of the results above:
 
 | Testbench | Newton iterations | Accepted, rejected points | MOS | Device evaluations | Budget |
 |---|---|---|---|---|---|
-| loop, typical (C) | 1363678 | 260763, 101730 | 432 | 5.9e8 | 1.5e8, unmet |
-| loop, slow (C) | 1384036 | 261971, 108990 | 432 | 6.0e8 | 1.5e8, unmet |
-| loop, fast (C) | 1397445 | 259720, 103065 | 432 | 6.0e8 | 1.5e8, unmet |
-| int1_step (C) | 120652 to 122915 | 27424, 7763 at typical | 424 | 5.1e7 to 5.2e7 | 1.5e7, unmet |
-| trim (C) | 67355 to 70781 | 12996, 5090 at typical | 420 | 2.8e7 to 3.0e7 | 1.5e7, unmet |
-| startup (C) | 116262 to 131640 | 22704, 8669 at typical | 400 | 4.7e7 to 5.3e7 | 1.5e7, unmet |
-| int1_ac, int2_ac (C) | 1514 to 3060 | | 296 | 4.5e5 to 9.1e5 | 1.5e7 |
-| model, a sample (7d57c2a) | 18328 (nominal, slow) | 3834, 1237 | 340 | 6.2e6 to 6.7e6 | 8e6 |
+| loop, typical | 1375244 | 262116, 102258 | 464 | 6.4e8 | 1.5e8, unmet |
+| loop, slow | 1387468 | 262424, 108617 | 464 | 6.4e8 | 1.5e8, unmet |
+| loop, fast | 1400422 | 260907, 103855 | 464 | 6.5e8 | 1.5e8, unmet |
+| int1_step, slow and fast | 121638 to 124046 | 26794, 8144 at slow | 456 | 5.5e7 to 5.7e7 | 1.5e7, unmet |
+| trim (91eca68) | | | | 3.1e7 to 3.2e7 | 1.5e7, unmet |
+| startup, slow and fast | 121480 to 132550 | 22302, 9285 at slow | 432 | 5.2e7 to 5.7e7 | 1.5e7, unmet |
+| int1_ac, int2_ac | 1786 to 3060 | | 296 | 5.3e5 to 9.1e5 | 1.5e7 |
+| model, a sample (24b6ad7) | 18296 (nominal, slow) | | 340 | 6.1e6 to 6.7e6 | 8e6 |
 
-The whole CI run took 58 minutes on eight cores, most of it the loop testbench, one thread a corner. Where its time
-points fall, and the three attempts to cut them, are recorded in doc/attempts/ (loop-cost-1 to
-loop-cost-3): the clock generator's transitions set most points, and every looser tolerance
-stopped the co-simulation at some corner. Those budgets stay unmet and listed in
-signoff/pending. Rows of the configuration hold the budgets that are met: int1_ac and int2_ac
-at 1.5e7 and a model testbench sample at 8e6.
+The retiming flop adds 32 MOS to every testbench that contains the modulator. The loop testbench
+takes about 65 minutes a corner, one thread each. Where its time points fall, and the three
+attempts to cut them, are recorded in doc/attempts/ (loop-cost-1 to loop-cost-3): the clock
+generator's transitions set most points, and every looser tolerance stopped the co-simulation at
+some corner. An operating-point start cut int1_step to 1.4e7 to 1.6e7 but lost its operating point
+at slow once the trim array changed, so it was withdrawn (cpu-short-1). Those budgets stay unmet
+and listed in signoff/pending. Rows of the configuration hold the budgets that are met: int1_ac
+and int2_ac at 1.5e7 and a model testbench sample at 8e6.
 
 ## Ports
 
