@@ -248,10 +248,13 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        operating point does not end. The schematic lost other samples the same way before the
        comparator's latch was freed.
      - serious
-     - Not mended yet. The four sigma rows and cal_yield have no figure from those samples. With
-       1 TOhm from every node to ground, samples 10 and 15 converged and four others failed
-       instead, so the operating point is ill-conditioned and the option was not kept.
-     - model testbench (40 samples at slow in CI); listed as open.
+     - The operating point holds of the block runs were 1 S, which swamped the devices' own
+       conductances. At 10 mS they still fix the summing, CMFB and plate nodes, and sample 15
+       converges by dynamic gmin. 1 TOhm from every node to ground had only moved the failures to
+       other samples, so it was not kept.
+     - model testbench (40 samples at slow in CI). With 10 mS holds all 40 samples ran (signoff
+       sim on 76d0890 with the change), and the 39 that ran before moved by at most 2 uV in the
+       offsets and 0.8 uV in the trim step.
    * - E7
      - With the first integrator extracted, the input-referred trim weights fall by about 0.6%
        (a unit of 247.3 uV at typical, against 248.7 uV on the schematic), because Cs1's drawn

@@ -276,7 +276,8 @@ rcinn cinn_src cinn 1k
 * nodes start anywhere, and the common-mode loops need some 20 cycles. The comparator's latch is
 * left free, because a sink that held q low made the operating point fail, or land with the first
 * integrator stuck, in some samples. Its first strobe decides it long before the search starts.
-vhold hold 0 pwl(0 1 0.2n 0)
+* The holds are 10 mS, because at 1 S the operating point of some samples failed outright.
+vhold hold 0 pwl(0 10m 0.2n 0)
 bhold1 xint1.sump 0 i='v(hold)*(v(xint1.sump)-v(vcmi)-0.5*(v(v1p)-v(v1n)))'
 bhold2 xint1.sumn 0 i='v(hold)*(v(xint1.sumn)-v(vcmi)+0.5*(v(v1p)-v(v1n)))'
 bhold3 xint1.xota.cm 0 i='v(hold)*(v(vref)-0.5*(v(v1p)+v(v1n)))'

@@ -38,3 +38,11 @@ operating point with its own 1 ns step, or with the supplies ramped over 1 us, e
 too small" at node ibias for samples 12 and 17 (by-hand copies of their decks). Which samples fail
 moves with any change of the deck, so the operating point itself is ill-conditioned, and rshunt
 was not kept.
+
+## Mended
+The holds themselves were the trouble. Each was a B source of 1 S, far above the conductances of
+the devices around it, which most likely left Newton an ill-conditioned matrix. In sample 15 at slow, an
+operating point with any one group of holds removed converged, and so did one with all holds at
+100, 10 or 1 mS (by-hand .op decks of that sample on 76d0890). The holds are now 10 mS. All 40
+samples at slow then ran (signoff sim of the model testbench at slow, first integrator extracted), and the 39 that had run
+before moved by at most 2 uV in the offsets and 0.8 uV in the trim step.
