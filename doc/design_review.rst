@@ -5,7 +5,7 @@ The plan was reviewed before any design work, by readings that each worked concr
 it. Each serious fault below was mended in the plan and is covered by a test or run of the project.
 A second review of the plan added the cases Q1 and Q2. The first whole circuit was then reviewed on
 its landing (C1 to C6), and the plan revised after it was read once more for faults between its
-parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit.
+parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,14 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        within -0.9 to +1.5 mV. With E7's mend (signoff sim on 24b6ad7) it gave 138.6, 133.6
        and 168.8 uV, each with code 32.
      - loop testbench at every corner (offset_uv and v1_release1_uv to v1_release8_uv).
+   * - E9
+     - v1 at a reset release, v1(0), had a sigma of 0.50 mV over 40 samples at slow against the
+       0.22 mV of the calibration budget. It went with OTA1's offset at a slope of -1.56, because
+       Ci1 sat between the output and the summing node in the reset's ph2 and stored none of it.
+     - serious
+     - Ci1's output plate rests on vref through the whole reset and joins the output as the reset
+       ends, so Ci1 stores the summing node's voltage and the integration starts from the
+       offset's own level. The sigma fell to 0.021 mV. A systematic -0.31 to -1.05 mV remains on
+       the extracted layout (note "Drawn first integrator: common mode into v1(0)").
+     - model testbench, v1_release_sigma over 40 samples at slow (signoff sim, first integrator
+       extracted: mean -0.313 mV, sigma 0.021 mV); loop testbench at every corner (offset_uv).

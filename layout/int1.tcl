@@ -607,17 +607,17 @@ set switches_n [switch_row {
     MN17 n bp g_inp vinp 4 0.13 2   MN18 n bp g_shp vinn 4 0.13 2   MN35 n bp g_rref vref 3 0.13 2
     MN37 n bp g_rout outp 3 0.13 2   MN56 n dp sel_p vref 2 0.13 1   MN57 n dp nsel_p vss 1 0.13 1
     MN1 n tp ph1e vcmi 2 0.13 2   MN3 n tp ph2e sump 2.5 0.13 4   MN31 n cap g_rref vcmi 4 0.13 1
-    MN27 n cap g_rrefb sump 5 0.13 4   MN29 n cbp g_rrefb outp 5 0.13 2   MN33 n cbp g_rref vref 4 0.13 1
+    MN27 n cap g_rrefb sump 5 0.13 4   MN29 n cbp resetb outp 5 0.13 2   MN33 n cbp int_reset vref 4 0.13 1
     MN20 n bp g_mid bn 2.5 0.13 4
-    MN34 n cbn g_rref vref 4 0.13 1   MN30 n cbn g_rrefb outn 5 0.13 2   MN28 n can g_rrefb sumn 5 0.13 4
+    MN34 n cbn int_reset vref 4 0.13 1   MN30 n cbn resetb outn 5 0.13 2   MN28 n can g_rrefb sumn 5 0.13 4
     MN32 n can g_rref vcmi 4 0.13 1   MN4 n tn ph2e sumn 2.5 0.13 4   MN2 n tn ph1e vcmi 2 0.13 2
     MN59 n dn nsel_n vss 1 0.13 1   MN58 n dn sel_n vref 2 0.13 1   MN38 n bn g_rout outn 3 0.13 2
     MN36 n bn g_rref vref 3 0.13 2   MN19 n bn g_in vinn 4 0.13 2
 }]
 set switches_p [switch_row {
     MP23 p bp g_rrefb vref 3 0.13 4   MP25 p bp g_routb outp 3 0.13 4   MP44 p dp nsel_p vref 4 0.13 1
-    MP19 p cbp g_rref outp 5 0.13 4   MP21 p cbp g_rrefb vref 8 0.13 1
-    MP22 p cbn g_rrefb vref 8 0.13 1   MP20 p cbn g_rref outn 5 0.13 4
+    MP19 p cbp int_reset outp 5 0.13 4   MP21 p cbp resetb vref 8 0.13 1
+    MP22 p cbn resetb vref 8 0.13 1   MP20 p cbn int_reset outn 5 0.13 4
     MP45 p dn nsel_n vref 4 0.13 1   MP26 p bn g_routb outn 3 0.13 4   MP24 p bn g_rrefb vref 3 0.13 4
 }]
 

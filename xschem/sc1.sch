@@ -305,23 +305,23 @@ C {lab_pin.sym} 1480 1630 0 1 {name=l195 lab=sumn}
 C {lab_pin.sym} 1480 1600 0 1 {name=l196 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1600 0 0 {name=MN29 w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 1570 0 1 {name=l197 lab=cbp}
-C {lab_pin.sym} 1860 1600 0 0 {name=l198 lab=g_rrefb}
+C {lab_pin.sym} 1860 1600 0 0 {name=l198 lab=resetb}
 C {lab_pin.sym} 1900 1630 0 1 {name=l199 lab=outp}
 C {lab_pin.sym} 1900 1600 0 1 {name=l200 lab=vss}
 T {in the loop, output swing at 1.08 V} 1940 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1600 0 0 {name=MP19 w=20u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 1630 0 1 {name=l201 lab=cbp}
-C {lab_pin.sym} 2280 1600 0 0 {name=l202 lab=g_rref}
+C {lab_pin.sym} 2280 1600 0 0 {name=l202 lab=int_reset}
 C {lab_pin.sym} 2320 1570 0 1 {name=l203 lab=outp}
 C {lab_pin.sym} 2320 1600 0 1 {name=l204 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MN30 w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 1 {name=l205 lab=cbn}
-C {lab_pin.sym} 180 1800 0 0 {name=l206 lab=g_rrefb}
+C {lab_pin.sym} 180 1800 0 0 {name=l206 lab=resetb}
 C {lab_pin.sym} 220 1830 0 1 {name=l207 lab=outn}
 C {lab_pin.sym} 220 1800 0 1 {name=l208 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1800 0 0 {name=MP20 w=20u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 1 {name=l209 lab=cbn}
-C {lab_pin.sym} 600 1800 0 0 {name=l210 lab=g_rref}
+C {lab_pin.sym} 600 1800 0 0 {name=l210 lab=int_reset}
 C {lab_pin.sym} 640 1770 0 1 {name=l211 lab=outn}
 C {lab_pin.sym} 640 1800 0 1 {name=l212 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1800 0 0 {name=MN31 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -334,24 +334,25 @@ C {lab_pin.sym} 1480 1770 0 1 {name=l217 lab=can}
 C {lab_pin.sym} 1440 1800 0 0 {name=l218 lab=g_rref}
 C {lab_pin.sym} 1480 1830 0 1 {name=l219 lab=vcmi}
 C {lab_pin.sym} 1480 1800 0 1 {name=l220 lab=vss}
+T {Ci1 output plate on vref for the whole reset, so Ci1 stores the OTA offset} 1940 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1800 0 0 {name=MN33 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 1770 0 1 {name=l221 lab=cbp}
-C {lab_pin.sym} 1860 1800 0 0 {name=l222 lab=g_rref}
+C {lab_pin.sym} 1860 1800 0 0 {name=l222 lab=int_reset}
 C {lab_pin.sym} 1900 1830 0 1 {name=l223 lab=vref}
 C {lab_pin.sym} 1900 1800 0 1 {name=l224 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1800 0 0 {name=MP21 w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 1830 0 1 {name=l225 lab=cbp}
-C {lab_pin.sym} 2280 1800 0 0 {name=l226 lab=g_rrefb}
+C {lab_pin.sym} 2280 1800 0 0 {name=l226 lab=resetb}
 C {lab_pin.sym} 2320 1770 0 1 {name=l227 lab=vref}
 C {lab_pin.sym} 2320 1800 0 1 {name=l228 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=MN34 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1970 0 1 {name=l229 lab=cbn}
-C {lab_pin.sym} 180 2000 0 0 {name=l230 lab=g_rref}
+C {lab_pin.sym} 180 2000 0 0 {name=l230 lab=int_reset}
 C {lab_pin.sym} 220 2030 0 1 {name=l231 lab=vref}
 C {lab_pin.sym} 220 2000 0 1 {name=l232 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 2000 0 0 {name=MP22 w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 2030 0 1 {name=l233 lab=cbn}
-C {lab_pin.sym} 600 2000 0 0 {name=l234 lab=g_rrefb}
+C {lab_pin.sym} 600 2000 0 0 {name=l234 lab=resetb}
 C {lab_pin.sym} 640 1970 0 1 {name=l235 lab=vref}
 C {lab_pin.sym} 640 2000 0 1 {name=l236 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2000 0 0 {name=MN35 w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
