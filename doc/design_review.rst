@@ -290,6 +290,7 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit
      - Ci1's output plate rests on vref through the whole reset and joins the output as the reset
        ends, so Ci1 stores the summing node's voltage and the integration starts from the
        offset's own level. The sigma fell to 0.021 mV. A systematic -0.31 to -1.05 mV remains on
-       the extracted layout (note "Drawn first integrator: common mode into v1(0)").
+       the extracted layout, from unequal wiring capacitance between Cs1's bottom plates and the
+       summing nodes (note "Drawn first integrator: bottom-plate coupling into v1(0)").
      - model testbench, v1_release_sigma over 40 samples at slow (signoff sim, first integrator
        extracted: mean -0.313 mV, sigma 0.021 mV); loop testbench at every corner (offset_uv).

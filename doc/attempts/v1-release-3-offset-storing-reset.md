@@ -36,7 +36,6 @@ did not move.
 
 ## Figure
 The row is met with a sigma of 0.021 mV. What is left is a systematic part of -0.31 to -1.05 mV on
-the extracted layout (nominal at slow, typical and fast), which the schematic does not show. In
-the first ph1 after the reset the outputs' common mode rises by about 6 mV, and v1 follows it by
-about 7% of that. This is a common-mode to differential conversion in the drawn first
-integrator, and the note "Drawn first integrator: common mode into v1(0)" follows it.
+the extracted layout (nominal at slow, typical and fast), which the schematic does not show. It
+comes from sc1's wiring: Cs1's bottom plates step by about 0.6 V as the reset ends and couple
+unequally into the two summing nodes (note "Drawn first integrator: bottom-plate coupling into v1(0)").
