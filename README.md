@@ -198,10 +198,14 @@ of it. The second has a2 = 1/2 and Cd2 = Cs2/3. The comparator decides early in 
 DAC caps sit on one rail in ph1 and on the other in ph2 as y selects.
 
 At reset the search logic shorts the input plates, holds the DAC still and resets both
-integrators. A reset takes Ci out of the loop in ph1 and charges it to vcmi - vref, while Cs1 is
-charged to the same; in ph2 both go back between output and summing node, and the OTA settles in
-unity gain at its own offset. The summing nodes stay at vcmi (0.3 V), where the PMOS input pair
-works at 1.08 V, slow, 0 C. After 32 cycles for the common-mode feedback, each of the six trim bits
+integrators. In the first integrator a reset takes Ci1 out of the loop in ph1 and charges it to
+vcmi - vref, while Cs1 is charged to the same. In ph2 Cs1 goes between output and summing node as
+a level shifter, so the OTA settles in unity gain at its own offset, and Ci1 joins the summing node
+but keeps its output plate on vref. Ci1 thus stores the offset, and when the reset ends and its
+output plate joins the output, the first integration starts from zero rather than from the
+offset. The second integrator's reset is the simpler one, with both caps between output and
+summing node in ph2. The summing nodes stay at vcmi (0.3 V), where the PMOS input pair works at
+1.08 V, slow, 0 C. After 32 cycles for the common-mode feedback, each of the six trim bits
 is tried, MSB first: one reset cycle, 16 integrations, and the comparator's decision on v2 in the
 cycle after. Over N cycles v2 holds a1 a2 Vos N(N-1)/2, so the comparator's own offset is divided by
 120. While the search runs, a half-step cell shifts the trim levels by half a step, so the search
