@@ -43,3 +43,7 @@ attempt 1"), so the cause at slow stays open.
 ## Outcome
 After the trim array's change the operating point at slow failed outright, so the change to the
 testbench was withdrawn (attempt "int1_step cost, attempt 1").
+
+The testbench now avoids the operating point altogether. It starts with uic, ramps the supply
+while the clock is held, and sets the floating charges with strong holds in a transient (note
+"int1_step: start-up holds that rang").
