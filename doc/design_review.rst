@@ -121,8 +121,12 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
      - moderate
      - 1.5e7 device evaluations or fewer for each short testbench. The trim testbench went from
        63 to 41 and then 24 cycles (2.9e7 device evaluations), and the trim array from 128 to 54
-       MOS.
-     - their printed counts; still 3e7 to 6e7 a run, listed as unmet.
+       MOS. int1_step starts with the clock held and its charges set by holds, then runs one
+       reset cycle (1.2e7 to 1.3e7). For startup the 32 cycles of the reset and the cost of each
+       leave the budget out of reach for the testbench alone ("Short testbench cost",
+       attempts 2 to 4).
+     - their printed counts; int1_step held by the row int1_step_cost, trim and startup still
+       3e7 to 6e7 a run, listed as unmet.
    * - C5
      - Without mismatch every corner finds code 32, so the search has never met a real offset on
        transistors.
@@ -241,7 +245,9 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E5 in the circuit
        within 0.12 to 0.78 V at slow, where they reached -0.26 V.
      - By-hand deck at slow with the model testbench's wiring and the DAC enabled, schematic;
        int2_ac and startup at three corners. sc1 rests its DAC plates on vss in the same way and
-       was not changed or measured here.
+       was not changed. In the int1_step testbench its plates reach -190, -172 and -213 mV at
+       typical, slow and fast (dac_plate_min_mv), once, in the first ph1 after the reset opens,
+       and no lower than -21 mV in every other cycle (by-hand runs of the same deck).
    * - E6
      - With the first integrator extracted, samples 10 and 15 of the 40 at slow stop in the model
        testbench's operating point: dynamic gmin, gmin and source stepping fail and the transient

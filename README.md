@@ -37,7 +37,7 @@ figures comes from the model yet. The corners are typical (tt, 1.2 V, 27 C), slo
 | Power (power) | 600 uW or less | pending: needs the logic's power (376 uW analog) | (323 uW analog) | (434 uW analog) | E | loop |
 | First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 81.0 dB | 78.7 dB | E | int1_ac |
 | First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 74.7 deg | 69.8 deg | 67.2 deg | E | int1_ac |
-| First integrator settling to 0.1% (int1_settle) | 200 ns or less | 100.5 ns | 96.9 ns | 91.3 ns | E | int1_step |
+| First integrator settling to 0.1% (int1_settle) | 200 ns or less | 100.3 ns | 97.1 ns | 91.2 ns | E | int1_step |
 | Second integrator phase margin, worse phase (int2_pm) | 55 deg or more | 72.9 deg | 64.0 deg | 69.7 deg | E | int2_ac |
 | Common-mode error after a supply ramp (startup) | 50 mV or less | 7.06 mV | 11.7 mV | 1.9 mV | E | startup |
 | Largest trim step (trim_step) | 250 uV or less | 249.56 uV | 248.74 uV | 249.90 uV | E | trim |
@@ -47,8 +47,9 @@ figures comes from the model yet. The corners are typical (tt, 1.2 V, 27 C), slo
 | Model against transistors (agreement) | +-3 | pending: the model is not built | | | | loop |
 
 Netlist E is the circuit of commit 56bb439, with the first integrator extracted. The trim
-figures, and int1_settle and startup at typical, come from the same circuit on the branch commit
-91eca68, before the documents and the int1_alone testbench changed. Figures in parentheses
+figures, and startup at typical, come from the same circuit on the branch commit 91eca68, before
+the documents and the int1_alone testbench changed. int1_settle comes from the same circuit with
+the int1_step testbench's short start (see CPU time). Figures in parentheses
 belong to corners at which the specification does not hold the row. The loop testbench found
 code 32 at every corner.
 
@@ -96,18 +97,29 @@ The worse phase is ph1 for both integrators at every corner. The trim step is th
 carry steps computed from all six measured bit weights, measured on settled cycles; codes 63 and
 0, measured directly, check the sum of the weights.
 
+sc1 parks its DAC plates (dp and dn) on vss between the phases, as sc2 did before its change (design
+review row E5). The int1_step testbench prints their lowest voltage as dac_plate_min_mv: -190.2,
+-171.7 and -213.2 mV at typical, slow and fast (signoff sim, first integrator extracted), and
+-236.4 mV at the worst crossing (ff MOS, wcs passives). Both plates reach it once, early in the
+first ph1 after the reset opens, and in every other cycle they stay within 21 mV of vss (by-hand
+runs of the same deck), so no junction on them comes near conducting (about -0.3 V). The old
+int1_step testbench, whose clock ran through its supply ramp, saw -222 mV at typical and -260 mV at
+slow 1.3 to 1.8 us after the ramp, while the common mode was still settling (signoff sim with the
+same measure added).
+
 ### Crossings
 
 Each block's short testbenches were run once at the crossings of the specification's ranges
 (signoff sim of benches/crossings.toml, first integrator extracted): int1_ac, int2_ac, int1_step
-and startup on commit 56bb439, and trim on the branch commit 91eca68 with the same circuit. Every
-row not listed here is met at every crossing.
+and startup on commit 56bb439, and trim on the branch commit 91eca68 with the same circuit.
+int1_step was run again with its short start on the same circuit (1.13e7 to 1.27e7 device
+evaluations). Every row not listed here is met at every crossing.
 
 | Row | ff, 1.08 V, 105 C | ss, 1.08 V, 105 C | ff, 1.08 V, 0 C | ss MOS, bcs passives | ff MOS, wcs passives |
 |---|---|---|---|---|---|
 | int1_pm | 66.1 deg | 70.5 deg | 72.5 deg | 61.8 deg | 75.2 deg |
 | int2_pm | 68.4 deg | 67.9 deg | 72.3 deg | 58.9 deg | 75.3 deg |
-| int1_settle | 93.8 ns | 125.9 ns | 86.5 ns | 66.1 ns | 126.1 ns |
+| int1_settle | 94.7 ns | 125.9 ns | 85.6 ns | 65.8 ns | 125.0 ns |
 | startup | 2.3 mV | 9.5 mV | 4.7 mV | 11.9 mV | 2.0 mV |
 | trim_step | 250.08 uV, unmet | 248.44 uV | 250.47 uV, unmet | no figure | 248.50 uV |
 | trim_span | 8.021 mV | 8.001 mV | 8.020 mV | no figure | 8.005 mV |
@@ -158,7 +170,7 @@ their product as device_evaluations. From the signoff sim runs of the results ab
 | loop, typical | 1375244 | 262116, 102258 | 464 | 6.4e8 | 1.5e8, unmet |
 | loop, slow | 1387468 | 262424, 108617 | 464 | 6.4e8 | 1.5e8, unmet |
 | loop, fast | 1400422 | 260907, 103855 | 464 | 6.5e8 | 1.5e8, unmet |
-| int1_step, slow and fast | 121638 to 124046 | 26794, 8144 at slow | 456 | 5.5e7 to 5.7e7 | 1.5e7, unmet |
+| int1_step | 28261 to 29388 | 6388, 1925 at slow | 428 | 1.21e7 to 1.26e7 | 1.5e7 |
 | trim (91eca68) | | | | 3.1e7 to 3.2e7 | 1.5e7, unmet |
 | startup, slow and fast | 121480 to 132550 | 22302, 9285 at slow | 432 | 5.2e7 to 5.7e7 | 1.5e7, unmet |
 | int1_ac, int2_ac | 1786 to 3060 | | 296 | 5.3e5 to 9.1e5 | 1.5e7 |
@@ -168,10 +180,29 @@ The retiming flop adds 32 MOS to every testbench that contains the modulator. Th
 takes about 65 minutes a corner, one thread each. Where its time points fall, and the three
 attempts to cut them, are recorded in doc/attempts/ (loop-cost-1 to loop-cost-3): the clock
 generator's transitions set most points, and every looser tolerance stopped the co-simulation at
-some corner. An operating-point start cut int1_step to 1.4e7 to 1.6e7 but lost its operating point
-at slow once the trim array changed, so it was withdrawn (cpu-short-1). Those budgets stay unmet
-and listed in signoff/pending. Rows of the configuration hold the budgets that are met: int1_ac
-and int2_ac at 1.5e7 and a model testbench sample at 8e6.
+some corner.
+
+The int1_step testbench no longer ramps the supply with the clock running and waits 33 reset
+cycles. It holds the clock low for 1.2 us while the supply ramps from zero, B-source holds set
+the charges of both CMFB loops, both summing nodes and the retiming flop, and after one reset
+cycle the six cycles of the old testbench follow (note "int1_step: start-up holds that rang").
+It starts with uic, so there is no operating point to fail, as the first short start's did at
+slow once the trim array changed ("int1_step cost, attempt 1"). Against the old testbench
+(signoff sim of both, 456 and 428 MOS):
+
+| Corner | settle_ns, old and new | step_mv | v1_release_uv | sum_cm_mv | Device evaluations |
+|---|---|---|---|---|---|
+| typical | 100.54, 100.30 | 299.64, 299.60 | -511.7, -511.4 | 301.09, 300.54 | 5.59e7, 1.26e7 |
+| slow | 96.95, 97.06 | 298.37, 298.36 | -388.1, -386.0 | 301.77, 300.65 | 5.55e7, 1.21e7 |
+| fast | 91.32, 91.24 | 300.47, 300.78 | -1134.8, -1153.4 | 295.28, 294.22 | 5.66e7, 1.26e7 |
+
+The startup testbench must ramp the supply from zero and then run the 32 cycles that the logic
+waits before it opens the reset, and its cycles cost the same from the ninth on. A 1 us ramp, a
+looser tolerance and trapezoidal integration each either missed the budget or stopped at some
+corner ("Short testbench cost", attempts 2 to 4), so it stays at 5.2e7 to 5.7e7 and is out of
+reach for the testbench alone. The trim, startup and loop budgets stay unmet and listed in
+signoff/pending. Rows of the configuration hold the budgets that are met: int1_ac, int2_ac and
+int1_step at 1.5e7 and a model testbench sample at 8e6.
 
 ## Ports
 
