@@ -59,6 +59,7 @@ layout: $(LAYOUTS) $(EXTRACTED)
 
 $(LAYOUTS) &: layout/int1.tcl layout/extblock.py
 	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1 \
 	  || { tail -20 build/layout/int1.log; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
