@@ -18,11 +18,18 @@ capacitors act in every other cycle as well, but there the step repeats and belo
 that the calibration removes.
 
 ## Fix
-Not mended. The remedy is in the layout script: route bp, bn, cap and can so that each summing
-node sees the same capacitance to bp and bn together. The part is the same in every sample, so
-the calibration sees it as a fixed error of v1(0)/15 in its last decision, about 21 uV at slow
-and 70 uV at fast (architecture, section Calibration), and the loop testbench's offset_cal shows
-what it does to the calibrated offset.
+Drawn on a branch (commit 8d782db), not merged. Each row of the array is there its own mirror
+image with the sides swapped, the switch rows are centred on the same axis, and every Metal4 spine
+that crosses the array stands in a gap between columns, in mirrored pairs. Each summing node then
+sees 3.80 and 3.72 fF to bp and bn together, and v1(0) reads -0.044, -0.025 and -0.356 mV at
+typical, slow and fast (model testbench, nominal, extracted), where this layout gives -0.542,
+-0.314 and -1.047 mV. What stays at fast is -0.19 mV on the schematic too, so it is not a wiring
+effect. The same change moved the trim testbench's largest step to 253.65, 253.08 and 251.85 uV,
+over its 250 uV limit at every corner (note "Trim step moved by the first integrator's wiring"),
+so the layout here keeps the unequal coupling. It stays a fixed error of v1(0)/15 in the search's
+last decision, about 21 uV at slow and 70 uV at fast (architecture, section Calibration). The
+loop testbench on this circuit found code 32 at every corner with the calibrated offset at 138.8,
+133.5 and 169.4 uV (signoff sim on 78cb4fc).
 
 ## Run
 By-hand copies of the model testbench's typical deck: extracted; with the schematic of sc1 or of
