@@ -125,7 +125,7 @@ def test_weights_that_move_the_largest_step():
 @pytest.mark.parametrize("name, value, reason", [
     ("search_input", 9.99e-3, "end of the search's reach"),
     ("search_input", -9.99e-3, "end of the search's reach"),
-    ("v1_5", 0.2, "a1 came out as"),
+    (f"v1_{cycle_plan()[1]['c23_known']}", 0.2, "a1 came out as"),
 ])
 def test_implausible_values(name, value, reason):
     values = raw_values()

@@ -64,8 +64,8 @@ MID_CODE = 31
 # time zero lies in ph2 of an integration at code 31, with the DAC idle
 BEFORE_START = Cycle(code=MID_CODE)
 
-# Trim and gain steps, one integration each: (name, code, known input). They come first, in the
-# settled state of the operating point, because a reset release still pulls vcmi down and moves
+# Trim and gain steps, one integration each: (name, code, known input). They come before the
+# reset, because a reset release still pulls vcmi down and moves
 # the trim taps by up to 0.5% in its first ph1. The codes lie near the middle of the array
 # and alternate about it, so v1 stays within about 2 mV of zero and the integrator's leak moves
 # no step by more than 0.2 uV (input-referred). The +4 mV cycles carry codes whose levels lie
@@ -81,6 +81,10 @@ TRIM_STEPS = [
     ("c15_known", 15, True),
 ]
 
+# The first integration after the operating point reads v1 about 12 uV high, and the LSB weight
+# took all of it, so two integrations about the middle come before the trim steps.
+SETTLING_CODES = [32, 31]
+
 # One DAC step at code 31 with y = 0, in the first cycle after the reset opens. The DAC moves the
 # same caps the other way for y = 1.
 DAC_Y = 0
@@ -89,10 +93,10 @@ DAC_Y = 0
 def cycle_plan():
     """Cycles of the run, and the cycle in which each named integration step starts.
 
-    A reset follows the trim steps, and v1(0) is read in ph1 after it opens. The run ends with
+    Two settling integrations come first. A reset follows the trim steps, and v1(0) is read in ph1 after it opens. The run ends with
     the DAC step of that cycle.
     """
-    cycles = []
+    cycles = [Cycle(code=code) for code in SETTLING_CODES]
     steps = {}
     for name, code, known in TRIM_STEPS:
         steps[name] = len(cycles)

@@ -31,6 +31,10 @@ signoff sim of the trim testbench), and the model testbench stays within its bud
 evaluations.
 
 ## Fix
-Not made here. The block runs should take two integrations, at codes 32 and 31, before the trim
-steps. The figures of the mismatch samples at slow (252.0 to 255.0 uV) are expected to drop by
-about the same 5 uV, which was not run.
+The block runs now take two integrations, at codes 32 and 31, before the trim steps. With the
+first integrator's offset-storing reset (c237fa2 and this change, signoff sim of the model
+testbench, nominal, extracted) the largest step reads 248.93, 248.38 and 250.97 uV at typical,
+slow and fast, and over the 40 mismatch samples at slow it spreads from 248.2 to 251.1 uV (mean
+249.3 uV), where it was 251.5 to 255.6 uV. A sample costs 7.1e6 to 7.4e6 device evaluations.
+At fast the block runs still read the LSB weight about 2 uV above the trim testbench (248.90 uV on
+the same testbench change); that part is not explained.
