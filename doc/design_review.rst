@@ -122,11 +122,12 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit
      - 1.5e7 device evaluations or fewer for each short testbench. The trim testbench went from
        63 to 41 and then 24 cycles (2.9e7 device evaluations), and the trim array from 128 to 54
        MOS. int1_step starts with the clock held and its charges set by holds, then runs one
-       reset cycle (1.2e7 to 1.3e7). For startup the 32 cycles of the reset and the cost of each
-       leave the budget out of reach for the testbench alone ("Short testbench cost",
-       attempts 2 to 4).
-     - their printed counts; int1_step held by the row int1_step_cost, trim and startup still
-       3e7 to 6e7 a run, listed as unmet.
+       reset cycle (1.2e7 to 1.3e7). The trim testbench starts from a DC operating point with
+       10 mS holds, settles for six cycles and measures ten (1.3e7 to 1.4e7). For startup the 32
+       cycles of the reset and the cost of each leave the budget out of reach for the testbench
+       alone ("Short testbench cost", attempts 2 to 4).
+     - their printed counts; int1_step and trim held by the rows int1_step_cost and trim_cost,
+       startup still 5.3e7 to 5.5e7 a run, listed as unmet.
    * - C5
      - Without mismatch every corner finds code 32, so the search has never met a real offset on
        transistors.
@@ -274,9 +275,12 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit
        The mean step spreads by 0.22%, and both rows are met at every corner by 0.10 uV on the
        step at fast and 4 uV on the span at slow. Each summing node carries 1.9 pF of array in
        ph2 instead of 0.49 pF, so int1_settle rose from 86.3 to 100.5 ns at typical.
-     - trim testbench at every corner (signoff sim of the trim array's change, first integrator
-       extracted: step 249.56, 248.74 and 249.90 uV, span 8.010, 8.004 and 8.021 mV at typical,
-       slow and fast). At the crossings the step misses at ff and 1.08 V (listed).
+     - trim testbench at every corner and crossing. Measured on settled cycles (signoff sim on
+       1b68c50, first integrator extracted) the step is 248.73, 248.15 and 248.90 uV and the span
+       8.014, 8.007 and 8.026 mV at typical, slow and fast, and both rows are met at the five
+       crossings (step 248.22 to 248.93 uV, span 8.004 to 8.026 mV). The earlier testbench read
+       the step up to 1 uV high on cycles that had not settled after the reset (note "trim: the
+       testbench measured before the reset release had settled").
    * - E8
      - On the circuit of 2365466 the calibrated offset missed at typical (-333.6 uV, code 30) and
        fast (-281.5 uV, code 30). v1 at every reset release was 5.2 to 6.0 mV at typical, and

@@ -20,71 +20,71 @@ ramps of the integrators with the input shorted. The trimmed offset is the headl
 
 ## Results
 
-The figures below come from `signoff sim` of each testbench at each corner on the circuit of
-commit 56bb439, one testbench at one corner at a time. ota1 and sc1 are drawn, and every
-testbench that contains them simulates their extracted netlist (capacitance only); every other
-block is simulated from its schematic with junction areas and cparasitic wire loads. None of the
-figures comes from the model yet. The corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs,
-1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 105 C).
+The figures below come from `signoff sim` of each testbench at each corner, one testbench at one
+corner at a time, on the circuit of commit 78cb4fc, which later commits did not change (they
+changed testbenches and documents). ota1 and sc1 are drawn, and every testbench that contains
+them simulates their extracted netlist (capacitance only). Every other block is simulated from
+its schematic with junction areas and cparasitic wire loads. None of the figures comes from the
+model yet. The corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff,
+bcs, 1.32 V, 105 C). The margin is the least over the corners at which the row is held.
 
-| Row | Limit | Typical | Slow | Fast | Netlist | Run |
+| Row | Limit | Typical | Slow | Fast | Margin | Testbench, run |
 |---|---|---|---|---|---|---|
-| Offset after calibration (offset_cal) | +-200 uV | 138.6 uV | 133.6 uV | 168.8 uV | E | loop |
-| Ones at +20 mV less the ideal loop (ones20) | +-3 | 0 | (+1) | (0) | E | loop |
-| Ones at +40 mV less the ideal loop (ones40) | +-5 | 0 | -1 | +1 | E | loop |
-| First integrator headroom (int1_headroom) | 150 mV or more | 337.5 mV | 230.9 mV | 371.9 mV | E | loop |
-| Second integrator headroom (int2_headroom) | 150 mV or more | 400.5 mV | 299.0 mV | 419.1 mV | E | loop |
-| Power (power) | 600 uW or less | pending: needs the logic's power (376 uW analog) | (323 uW analog) | (434 uW analog) | E | loop |
-| First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 81.0 dB | 78.7 dB | E | int1_ac |
-| First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 74.7 deg | 69.8 deg | 67.2 deg | E | int1_ac |
-| First integrator settling to 0.1% (int1_settle) | 200 ns or less | 100.3 ns | 97.1 ns | 91.2 ns | E | int1_step |
-| Second integrator phase margin, worse phase (int2_pm) | 55 deg or more | 72.9 deg | 64.0 deg | 69.7 deg | E | int2_ac |
-| Common-mode error after a supply ramp (startup) | 50 mV or less | 7.06 mV | 11.7 mV | 1.9 mV | E | startup |
-| Largest trim step (trim_step) | 250 uV or less | 249.56 uV | 248.74 uV | 249.90 uV | E | trim |
-| Trim span (trim_span) | 8 mV or more | 8.010 mV | 8.004 mV | 8.021 mV | E | trim |
+| Offset after calibration (offset_cal) | +-200 uV | 138.8 uV | 133.5 uV | 169.4 uV | 30.6 uV | loop, 78cb4fc |
+| Ones at +20 mV less the ideal loop (ones20) | +-3 | 0 | (0) | (0) | 3 | loop, 78cb4fc |
+| Ones at +40 mV less the ideal loop (ones40) | +-5 | 0 | 0 | 0 | 5 | loop, 78cb4fc |
+| First integrator headroom (int1_headroom) | 150 mV or more | 340.0 mV | 222.8 mV | 350.6 mV | 72.8 mV | loop, 78cb4fc |
+| Second integrator headroom (int2_headroom) | 150 mV or more | 402.2 mV | 290.8 mV | 394.3 mV | 140.8 mV | loop, 78cb4fc |
+| Power (power) | 600 uW or less | pending: needs the logic's power (376 uW analog) | (323 uW analog) | (434 uW analog) | | loop, 78cb4fc |
+| First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 81.0 dB | 78.7 dB | 18.7 dB | int1_ac, 1b68c50 |
+| First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 74.7 deg | 69.8 deg | 67.2 deg | 12.2 deg | int1_ac, 1b68c50 |
+| First integrator settling to 0.1% (int1_settle) | 200 ns or less | 100.2 ns | 97.1 ns | 91.5 ns | 99.8 ns | int1_step, 5015f2e |
+| Second integrator phase margin, worse phase (int2_pm) | 55 deg or more | 72.9 deg | 64.0 deg | 69.7 deg | 9.0 deg | int2_ac, 1b68c50 |
+| Common-mode error after a supply ramp (startup) | 50 mV or less | 7.06 mV | 11.67 mV | 1.89 mV | 38.3 mV | startup, 1b68c50 |
+| Largest trim step (trim_step) | 250 uV or less | 248.73 uV | 248.15 uV | 248.90 uV | 1.10 uV | trim, 1b68c50 |
+| Trim span (trim_span) | 8 mV or more | 8.014 mV | 8.007 mV | 8.026 mV | 7 uV | trim, 1b68c50 |
 | Calibration yield (cal_yield) | 0.975 or more | | pending: the model is not built | | | model |
 | SNDR (sndr) | 68 dB or more | pending: the model is not built | | | | model |
 | Model against transistors (agreement) | +-3 | pending: the model is not built | | | | loop |
 
-Netlist E is the circuit of commit 56bb439, with the first integrator extracted. The trim
-figures, and startup at typical, come from the same circuit on the branch commit 91eca68, before
-the documents and the int1_alone testbench changed. int1_settle comes from the same circuit with
-the int1_step testbench's short start (see CPU time). Figures in parentheses
-belong to corners at which the specification does not hold the row. The loop testbench found
-code 32 at every corner.
+Figures in parentheses belong to corners at which the specification does not hold the row. The
+loop testbench found code 32 at every corner.
 
 The calibrated offset is met at every corner since the integrators' reset was retimed to whole
-cycles (design review rows E3 and E8). Before, the reset ended 20 ns into ph1, v1 sat 5 to 6 mV
-from zero at every release at typical, and each ramp took that for offset (-333.6 uV at typical,
-CI run of 2365466). v1 at the eight releases now lies between -0.74 and +1.26 mV over the
-three corners. The residue sits 9 to 44 uV beyond half a step (about 125 uV) at every corner,
-all of the same sign, so the margin is smallest at fast (31 uV). With the trim array before its
-change (2.2 um unit) the same testbench gave -80.2, -85.8 and -27.4 uV with code 31 (signoff sim
-on 10ded74).
+cycles (design review rows E3 and E8). The residue sits 9 to 44 uV beyond half a step (about
+125 uV) at every corner, all of the same sign, so the margin is smallest at fast. Since Ci1 stores
+OTA1's offset through the reset (row E9), v1 at the eight releases lies between -0.82 and
++0.14 mV over the three corners. The negative part, largest at fast, comes from unequal wiring
+capacitance between Cs1's bottom plates and the two summing nodes in the drawn sc1 (note
+"Drawn first integrator: bottom-plate coupling into v1(0)"). A mirrored layout that removes it
+moved the trim step over its limit and was not taken.
 
-The margins are smallest in the trim rows: 0.10 uV on the step at fast and 4 uV on the span at
-slow. The trim unit is 4.4 um, because the kit's MIM edge term, which does not follow the cap
-corner, spread the step of the 2.2 um unit by 0.8% between slow and fast (design review row E7).
+The trim rows have the smallest margins, 1.1 uV on the step at fast and 7 uV on the span at slow.
+The trim testbench measures on cycles that have settled after its start, where the earlier one
+read the step up to 1 uV high. The trim unit is 4.4 um, because the kit's MIM edge term, which does
+not follow the cap corner, spread the step of the 2.2 um unit by 0.8% between slow and fast
+(design review row E7).
 
 The calibration budget's sigmas come from the model testbench's block runs with 40 fixed-seed
-mismatch samples at slow (signoff sim of the model testbench on commit 24b6ad7, the same
-circuit). Sample 15 fails its operating point, so the figures are over 39 samples, and the four
-rows stand in signoff/pending until every sample runs.
+mismatch samples at slow (signoff sim of the model testbench on 1b68c50). Every sample reaches
+its operating point since the block runs' operating-point holds were weakened from 1 S to 10 mS
+(design review row E6).
 
-| Block run (40 samples at slow, 39 ran) | Budget (sigma) | Mean | Sigma | Range |
+| Block run (40 samples at slow) | Budget (sigma) | Mean | Sigma | Range |
 |---|---|---|---|---|
-| OTA1 input offset (ota1_offset_sigma) | 0.25 mV | 0.024 mV | 0.199 mV | -0.359 to 0.397 mV |
-| v1 at a reset release (v1_release_sigma) | 0.22 mV | 0.239 mV | 0.504 mV, unmet | -0.613 to 1.319 mV |
-| Second integrator offset (int2_offset_sigma) | 0.3 mV | -0.069 mV | 0.214 mV | -0.560 to 0.352 mV |
-| Comparator offset (comp_offset_sigma) | 1.5 mV | -0.027 mV | 0.937 mV | -1.68 to 2.15 mV |
-| First integrator offset, raw, before trim | | -0.021 mV | 0.323 mV | -0.637 to 0.603 mV |
-| Largest trim step | | 253.5 uV | 0.83 uV | 252.0 to 255.0 uV |
-| Trim extremes | | +-7.826 mV | 0.005 mV | 7.815 to 7.837 mV |
+| OTA1 input offset (ota1_offset_sigma) | 0.25 mV | 0.027 mV | 0.196 mV | -0.357 to 0.396 mV |
+| v1 at a reset release (v1_release_sigma) | 0.22 mV | -0.312 mV | 0.021 mV | -0.364 to -0.272 mV |
+| Second integrator offset (int2_offset_sigma) | 0.3 mV | -0.053 mV | 0.225 mV | -0.558 to 0.431 mV |
+| Comparator offset (comp_offset_sigma) | 1.5 mV | -0.039 mV | 0.928 mV | -1.68 to 2.15 mV |
+| First integrator offset, raw, before trim | | -0.030 mV | 0.319 mV | -0.645 to 0.604 mV |
+| Largest trim step | | 249.3 uV | 0.83 uV | 248.2 to 251.1 uV |
+| Trim extremes | | +-7.807 mV | 0.004 mV | 7.799 to 7.816 mV |
 
-The retimed reset took the 5 mV mean out of v1 at a release, and its spread fell from 1.16 to
-0.50 mV, still more than twice the budget. What is left is the mismatch of what the reset stores
-and of the switches that open as it ends (attempt "v1 at a reset release, attempt 2"). The block
-runs read the largest trim step about 2% above the trim testbench, which is not yet explained.
+Before Ci1 stored the offset, v1 at a release followed OTA1's offset and its sigma was 0.50 mV,
+more than twice the budget (attempts "v1 at a reset release", 1 to 3). Under mismatch the largest
+trim step exceeds 250 uV in 11 of the 40 samples, so the step limit holds for the nominal array only. At
+typical and slow the block runs read the step within 0.3 uV of the trim testbench, but at fast
+2 uV above it (250.97 against 248.90 uV), which is not yet explained.
 
 The plots below come from `make run` (`signoff sim` of the loop testbench at typical) of commit
 a547111, on an earlier circuit, and are drawn by doc/plots/make_plots.py (`make plots`).
@@ -110,24 +110,25 @@ same measure added).
 ### Crossings
 
 Each block's short testbenches were run once at the crossings of the specification's ranges
-(signoff sim of benches/crossings.toml, first integrator extracted): int1_ac, int2_ac, int1_step
-and startup on commit 56bb439, and trim on the branch commit 91eca68 with the same circuit.
-int1_step was run again with its short start on the same circuit (1.13e7 to 1.27e7 device
-evaluations). Every row not listed here is met at every crossing.
+(signoff sim of benches/crossings.toml, first integrator extracted, outside CI): int1_ac, int2_ac,
+int1_step and startup on commit 5015f2e, and trim on 1b68c50, both with the circuit of 78cb4fc.
+Every row is met at every crossing.
 
 | Row | ff, 1.08 V, 105 C | ss, 1.08 V, 105 C | ff, 1.08 V, 0 C | ss MOS, bcs passives | ff MOS, wcs passives |
 |---|---|---|---|---|---|
+| int1_gain | 76.7 dB | 78.3 dB | 80.6 dB | 81.0 dB | 78.7 dB |
 | int1_pm | 66.1 deg | 70.5 deg | 72.5 deg | 61.8 deg | 75.2 deg |
 | int2_pm | 68.4 deg | 67.9 deg | 72.3 deg | 58.9 deg | 75.3 deg |
-| int1_settle | 94.7 ns | 125.9 ns | 85.6 ns | 65.8 ns | 125.0 ns |
-| startup | 2.3 mV | 9.5 mV | 4.7 mV | 11.9 mV | 2.0 mV |
-| trim_step | 250.08 uV, unmet | 248.44 uV | 250.47 uV, unmet | no figure | 248.50 uV |
-| trim_span | 8.021 mV | 8.001 mV | 8.020 mV | no figure | 8.005 mV |
+| int1_settle | 93.8 ns | 124.9 ns | 86.1 ns | 64.8 ns | 125.1 ns |
+| startup | 2.3 mV | 9.5 mV | 4.6 mV | 11.8 mV | 2.0 mV |
+| trim_step | 248.93 uV | 248.22 uV | 248.92 uV | 248.84 uV | 248.40 uV |
+| trim_span | 8.026 mV | 8.004 mV | 8.026 mV | 8.026 mV | 8.007 mV |
 
-With ss MOS and bcs passives the trim testbench stopped with a time step too small on clk during
-power-up, so it gave no figure. At ff and 1.08 V the step misses by up to 0.47 uV. The tap spacing
-cannot meet both trim rows there, because the carry from code 1 to 2 reads 1.3 to 1.6 uV above the
-mean step and the mean step still spreads by 0.22% between the corners.
+With the earlier trim testbench the step missed at both ff crossings at 1.08 V (250.08 and
+250.47 uV), because it read cycles that had not settled, and with ss MOS and bcs passives it
+stopped with a time step too small in its supply ramp (note "trim: time step too small in the
+supply ramp at ss MOS and bcs passives"). The testbench now starts from an operating point and
+measures settled cycles.
 
 ## Layout
 
@@ -146,8 +147,8 @@ again. `make layout-png` draws the picture below.
 ![ota1 (left) and sc1 (right)](doc/layout_int1.png)
 
 `signoff run signoff/int1.toml` passes: both cells are clean in the kit's DRC deck and match their
-schematics in LVS. ota1 covers 59,869 um2 and sc1 70,415 um2, and their wiring adds 2.27 pF and
-1.93 pF, counted over all nets. The same run gives the phase margin of the extracted first
+schematics in LVS. ota1 covers 59,869 um2 and sc1 70,856 um2, and their wiring adds 2.27 pF and
+1.94 pF, counted over all nets (signoff run of signoff/int1.toml on 78cb4fc). The same run gives the phase margin of the extracted first
 integrator alone, with kit MIMs for the trim array and the second integrator's sampling caps:
 
 | Row | Limit | Typical | Slow | Fast | Testbench |
@@ -167,42 +168,27 @@ their product as device_evaluations. From the signoff sim runs of the results ab
 
 | Testbench | Newton iterations | Accepted, rejected points | MOS | Device evaluations | Budget |
 |---|---|---|---|---|---|
-| loop, typical | 1375244 | 262116, 102258 | 464 | 6.4e8 | 1.5e8, unmet |
-| loop, slow | 1387468 | 262424, 108617 | 464 | 6.4e8 | 1.5e8, unmet |
-| loop, fast | 1400422 | 260907, 103855 | 464 | 6.5e8 | 1.5e8, unmet |
-| int1_step | 28261 to 29388 | 6388, 1925 at slow | 428 | 1.21e7 to 1.26e7 | 1.5e7 |
-| trim (91eca68) | | | | 3.1e7 to 3.2e7 | 1.5e7, unmet |
-| startup, slow and fast | 121480 to 132550 | 22302, 9285 at slow | 432 | 5.2e7 to 5.7e7 | 1.5e7, unmet |
-| int1_ac, int2_ac | 1786 to 3060 | | 296 | 5.3e5 to 9.1e5 | 1.5e7 |
-| model, a sample (24b6ad7) | 18296 (nominal, slow) | | 340 | 6.1e6 to 6.7e6 | 8e6 |
+| loop, typical | 1377928 | 262380, 102796 | 464 | 6.39e8 | 1.5e8, unmet |
+| loop, slow | 1385958 | 262004, 108403 | 464 | 6.43e8 | 1.5e8, unmet |
+| loop, fast | 1389356 | 259506, 103204 | 464 | 6.45e8 | 1.5e8, unmet |
+| int1_step | 28155 to 29796 | 6804, 1942 at typical | 428 | 1.21e7 to 1.28e7 | 1.5e7 |
+| trim | 31893 to 33008 | 4944, 1779 at typical | 412 | 1.31e7 to 1.36e7 | 1.5e7 |
+| startup | 121521 to 127329 | 22845, 8919 at typical | 432 | 5.25e7 to 5.50e7 | 1.5e7, unmet |
+| int1_ac, int2_ac | 1998 to 2902 | | 296 | 5.9e5 to 8.6e5 | 1.5e7 |
+| model, a sample | 20758 to 21823 (40 samples at slow) | | 340 | 7.06e6 to 7.42e6 | 8e6 |
 
-The retiming flop adds 32 MOS to every testbench that contains the modulator. The loop testbench
-takes about 65 minutes a corner, one thread each. Where its time points fall, and the three
-attempts to cut them, are recorded in doc/attempts/ (loop-cost-1 to loop-cost-3): the clock
-generator's transitions set most points, and every looser tolerance stopped the co-simulation at
-some corner.
-
-The int1_step testbench no longer ramps the supply with the clock running and waits 33 reset
-cycles. It holds the clock low for 1.2 us while the supply ramps from zero, B-source holds set
-the charges of both CMFB loops, both summing nodes and the retiming flop, and after one reset
-cycle the six cycles of the old testbench follow (note "int1_step: start-up holds that rang").
-It starts with uic, so there is no operating point to fail, as the first short start's did at
-slow once the trim array changed ("int1_step cost, attempt 1"). Against the old testbench
-(signoff sim of both, 456 and 428 MOS):
-
-| Corner | settle_ns, old and new | step_mv | v1_release_uv | sum_cm_mv | Device evaluations |
-|---|---|---|---|---|---|
-| typical | 100.54, 100.30 | 299.64, 299.60 | -511.7, -511.4 | 301.09, 300.54 | 5.59e7, 1.26e7 |
-| slow | 96.95, 97.06 | 298.37, 298.36 | -388.1, -386.0 | 301.77, 300.65 | 5.55e7, 1.21e7 |
-| fast | 91.32, 91.24 | 300.47, 300.78 | -1134.8, -1153.4 | 295.28, 294.22 | 5.66e7, 1.26e7 |
-
-The startup testbench must ramp the supply from zero and then run the 32 cycles that the logic
-waits before it opens the reset, and its cycles cost the same from the ninth on. A 1 us ramp, a
-looser tolerance and trapezoidal integration each either missed the budget or stopped at some
-corner ("Short testbench cost", attempts 2 to 4), so it stays at 5.2e7 to 5.7e7 and is out of
-reach for the testbench alone. The trim, startup and loop budgets stay unmet and listed in
-signoff/pending. Rows of the configuration hold the budgets that are met: int1_ac, int2_ac and
-int1_step at 1.5e7 and a model testbench sample at 8e6.
+The loop testbench takes about 65 minutes a corner, one thread each. Where its time points fall,
+and the three attempts to cut them, are recorded in doc/attempts/ (loop-cost-1 to loop-cost-3):
+the clock generator's transitions set most points, and every looser tolerance stopped the
+co-simulation at some corner. int1_step now starts with the clock held and its charges set by
+holds, and the trim testbench from a DC operating point with 10 mS holds, which ngspice reaches by
+source stepping at every corner and crossing. A post check fails a trim run whose log shows
+ngspice's transient fallback. The startup testbench must ramp the supply and wait the 32 cycles of
+the common-mode loops, which costs about 2770 Newton iterations a cycle against the 1080 that its
+budget allows, and every cheaper tolerance or method stopped or misread at some corner
+(cpu-short-2 to cpu-short-4). The loop and startup budgets stay unmet and listed in
+signoff/pending. Rows of the configuration hold the budgets that are met: int1_ac, int2_ac,
+int1_step and trim at 1.5e7 and a model testbench sample at 8e6.
 
 ## Ports
 
