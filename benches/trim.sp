@@ -22,33 +22,44 @@ xdut vdd 0 ibias vinp vinn vref clk ph1 y short int_reset dac_enable search
 * The measured codes lie near the middle of the array, so v1 stays within a few mV and the
 * integrator's leak does not move the steps. Codes 63 and 0 come last and only check superposition.
 * The controls change 20 ns after the clock edge, early in ph1, as the logic changes them on its
-* ph1 clock. Ideal sources drive them: kit buffers cost a tenth of the run and moved the steps by
-* under 0.1 uV.
-vreset int_reset 0 0
-venable dac_enable 0 0
-vsearch search 0 0
-vshort short 0 pwl(0n {vdd} 5520n {vdd} 5520.2n 0 6020n 0 6020.2n {vdd} 6520n {vdd} 6520.2n 0
+* ph1 clock. Sources behind 1 kOhm stand in for the logic's kit buffers, which cost a tenth of
+* the run and moved the steps by under 0.1 uV.
+vreset int_reset_src 0 0
+venable dac_enable_src 0 0
+vsearch search_src 0 0
+vshort short_src 0 pwl(0n {vdd} 5520n {vdd} 5520.2n 0 6020n 0 6020.2n {vdd} 6520n {vdd} 6520.2n 0
 + 7020n 0 7020.2n {vdd})
-vcode0 code0 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 520n 0 520.2n {vdd} 1020n {vdd} 1020.2n 0 1520n 0
+vcode0 code0_src 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 520n 0 520.2n {vdd} 1020n {vdd} 1020.2n 0 1520n 0
 + 1520.2n {vdd} 2020n {vdd} 2020.2n 0 2520n 0 2520.2n {vdd} 3520n {vdd} 3520.2n 0 5020n 0
 + 5020.2n {vdd} 7520n {vdd} 7520.2n 0)
-vcode1 code1 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 520n 0 520.2n {vdd} 1020n {vdd} 1020.2n 0 1520n 0
+vcode1 code1_src 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 520n 0 520.2n {vdd} 1020n {vdd} 1020.2n 0 1520n 0
 + 1520.2n {vdd} 2020n {vdd} 2020.2n 0 2520n 0 2520.2n {vdd} 3520n {vdd} 3520.2n 0 4020n 0
 + 4020.2n {vdd} 7520n {vdd} 7520.2n 0)
-vcode2 code2 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 520n 0 520.2n {vdd} 1020n {vdd} 1020.2n 0 1520n 0
+vcode2 code2_src 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 520n 0 520.2n {vdd} 1020n {vdd} 1020.2n 0 1520n 0
 + 1520.2n {vdd} 2020n {vdd} 2020.2n 0 2520n 0 2520.2n {vdd} 3520n {vdd} 3520.2n 0 4020n 0
 + 4020.2n {vdd} 4520n {vdd} 4520.2n 0 5520n 0 5520.2n {vdd} 7520n {vdd} 7520.2n 0)
-vcode3 code3 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 520n 0 520.2n {vdd} 1020n {vdd} 1020.2n 0 1520n 0
+vcode3 code3_src 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 520n 0 520.2n {vdd} 1020n {vdd} 1020.2n 0 1520n 0
 + 1520.2n {vdd} 2020n {vdd} 2020.2n 0 2520n 0 2520.2n {vdd} 3520n {vdd} 3520.2n 0 4020n 0
 + 4020.2n {vdd} 4520n {vdd} 4520.2n 0 5020n 0 5020.2n {vdd} 5520n {vdd} 5520.2n 0 6520n 0
 + 6520.2n {vdd} 7520n {vdd} 7520.2n 0)
-vcode4 code4 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 520n 0 520.2n {vdd} 1020n {vdd} 1020.2n 0 1520n 0
+vcode4 code4_src 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 520n 0 520.2n {vdd} 1020n {vdd} 1020.2n 0 1520n 0
 + 1520.2n {vdd} 2020n {vdd} 2020.2n 0 2520n 0 2520.2n {vdd} 3520n {vdd} 3520.2n 0 4020n 0
 + 4020.2n {vdd} 4520n {vdd} 4520.2n 0 5020n 0 5020.2n {vdd} 6520n {vdd} 6520.2n 0 7020n 0
 + 7020.2n {vdd} 7520n {vdd} 7520.2n 0)
-vcode5 code5 0 pwl(0n 0 20n 0 20.2n {vdd} 520n {vdd} 520.2n 0 1020n 0 1020.2n {vdd} 1520n {vdd}
+vcode5 code5_src 0 pwl(0n 0 20n 0 20.2n {vdd} 520n {vdd} 520.2n 0 1020n 0 1020.2n {vdd} 1520n {vdd}
 + 1520.2n 0 2020n 0 2020.2n {vdd} 2520n {vdd} 2520.2n 0 3520n 0 3520.2n {vdd} 4020n {vdd} 4020.2n 0
 + 4520n 0 4520.2n {vdd} 5020n {vdd} 5020.2n 0 7020n 0 7020.2n {vdd} 7520n {vdd} 7520.2n 0)
+
+rcontrol_int_reset int_reset_src int_reset 1k
+rcontrol_dac_enable dac_enable_src dac_enable 1k
+rcontrol_search search_src search 1k
+rcontrol_short short_src short 1k
+rcontrol_code0 code0_src code0 1k
+rcontrol_code1 code1_src code1 1k
+rcontrol_code2 code2_src code2 1k
+rcontrol_code3 code3_src code3 1k
+rcontrol_code4 code4_src code4 1k
+rcontrol_code5 code5_src code5 1k
 
 * Operating point
 * The holds act only in the operating point and are gone after 0.2 ns. The summing nodes sit about

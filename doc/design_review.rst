@@ -275,10 +275,9 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit
        The mean step spreads by 0.22%, and both rows are met at every corner by 0.10 uV on the
        step at fast and 4 uV on the span at slow. Each summing node carries 1.9 pF of array in
        ph2 instead of 0.49 pF, so int1_settle rose from 86.3 to 100.5 ns at typical.
-     - trim testbench at every corner and crossing. Measured on settled cycles (signoff sim on
-       1b68c50, first integrator extracted) the step is 248.73, 248.15 and 248.90 uV and the span
-       8.014, 8.007 and 8.026 mV at typical, slow and fast, and both rows are met at the five
-       crossings (step 248.22 to 248.93 uV, span 8.004 to 8.026 mV). The earlier testbench read
+     - trim testbench at every corner and crossing. Measured on settled cycles (signoff sim,
+       first integrator extracted) the step is 248.76, 248.21 and 248.90 uV and the span 8.014,
+       8.007 and 8.026 mV at typical, slow and fast, and both rows are met at the five crossings (step 248.22 to 248.93 uV, span 8.004 to 8.026 mV). The earlier testbench read
        the step up to 1 uV high on cycles that had not settled after the reset (note "trim: the
        testbench measured before the reset release had settled").
    * - E8

@@ -41,8 +41,8 @@ bcs, 1.32 V, 105 C). The margin is the least over the corners at which the row i
 | First integrator settling to 0.1% (int1_settle) | 200 ns or less | 100.2 ns | 97.1 ns | 91.5 ns | 99.8 ns | int1_step, 5015f2e |
 | Second integrator phase margin, worse phase (int2_pm) | 55 deg or more | 72.9 deg | 64.0 deg | 69.7 deg | 9.0 deg | int2_ac, 1b68c50 |
 | Common-mode error after a supply ramp (startup) | 50 mV or less | 7.06 mV | 11.67 mV | 1.89 mV | 38.3 mV | startup, 1b68c50 |
-| Largest trim step (trim_step) | 250 uV or less | 248.73 uV | 248.15 uV | 248.90 uV | 1.10 uV | trim, 1b68c50 |
-| Trim span (trim_span) | 8 mV or more | 8.014 mV | 8.007 mV | 8.026 mV | 7 uV | trim, 1b68c50 |
+| Largest trim step (trim_step) | 250 uV or less | 248.76 uV | 248.21 uV | 248.90 uV | 1.10 uV | trim, this commit |
+| Trim span (trim_span) | 8 mV or more | 8.014 mV | 8.007 mV | 8.026 mV | 7 uV | trim, this commit |
 | Calibration yield (cal_yield) | 0.975 or more | | pending: the model is not built | | | model |
 | SNDR (sndr) | 68 dB or more | pending: the model is not built | | | | model |
 | Model against transistors (agreement) | +-3 | pending: the model is not built | | | | loop |
@@ -111,7 +111,8 @@ same measure added).
 
 Each block's short testbenches were run once at the crossings of the specification's ranges
 (signoff sim of benches/crossings.toml, first integrator extracted, outside CI): int1_ac, int2_ac,
-int1_step and startup on commit 5015f2e, and trim on 1b68c50, both with the circuit of 78cb4fc.
+int1_step and startup on commit 5015f2e, and trim on 1b68c50 (with its controls driven without the 1 kOhm source resistance that it has now
+added), both with the circuit of 78cb4fc.
 Every row is met at every crossing.
 
 | Row | ff, 1.08 V, 105 C | ss, 1.08 V, 105 C | ff, 1.08 V, 0 C | ss MOS, bcs passives | ff MOS, wcs passives |
@@ -172,7 +173,7 @@ their product as device_evaluations. From the signoff sim runs of the results ab
 | loop, slow | 1385958 | 262004, 108403 | 464 | 6.43e8 | 1.5e8, unmet |
 | loop, fast | 1389356 | 259506, 103204 | 464 | 6.45e8 | 1.5e8, unmet |
 | int1_step | 28155 to 29796 | 6804, 1942 at typical | 428 | 1.21e7 to 1.28e7 | 1.5e7 |
-| trim | 31893 to 33008 | 4944, 1779 at typical | 412 | 1.31e7 to 1.36e7 | 1.5e7 |
+| trim | 32115 to 33218 | 4915, 1769 at typical | 412 | 1.32e7 to 1.37e7 | 1.5e7 |
 | startup | 121521 to 127329 | 22845, 8919 at typical | 432 | 5.25e7 to 5.50e7 | 1.5e7, unmet |
 | int1_ac, int2_ac | 1998 to 2902 | | 296 | 5.9e5 to 8.6e5 | 1.5e7 |
 | model, a sample | 20758 to 21823 (40 samples at slow) | | 340 | 7.06e6 to 7.42e6 | 8e6 |
