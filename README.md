@@ -111,9 +111,8 @@ same measure added).
 
 Each block's short testbenches were run once at the crossings of the specification's ranges
 (signoff sim of benches/crossings.toml, first integrator extracted, outside CI): int1_ac, int2_ac,
-int1_step and startup on commit 5015f2e, and trim on 1b68c50 (with its controls driven without the 1 kOhm source resistance that it has now
-added), both with the circuit of 78cb4fc.
-Every row is met at every crossing.
+int1_step and startup on commit 5015f2e, and trim on 1b68c50, before its controls gained their
+1 kOhm source resistance, all with the circuit of 78cb4fc. Every row is met at every crossing.
 
 | Row | ff, 1.08 V, 105 C | ss, 1.08 V, 105 C | ff, 1.08 V, 0 C | ss MOS, bcs passives | ff MOS, wcs passives |
 |---|---|---|---|---|---|
