@@ -1,0 +1,3 @@
+* deck test: a file that includes itself
+.include deck_self.sp
+.end
