@@ -10,6 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists cosim layout layout-png run test plots crossings clean
+.PHONY: calibration-samples dead-zones
 
 all: netlists cosim layout
 
@@ -34,6 +35,27 @@ crossings: all
 	    signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee -a build/crossings.log; \
 	  done; \
 	done
+
+# The longer runs outside CI take signoff's exit status through tee.
+calibration-samples dead-zones: SHELL := /bin/bash
+calibration-samples dead-zones: .SHELLFLAGS := -o pipefail -c
+
+# calibration of three mismatch samples at slow on transistors against the model
+calibration-samples: all
+	@mkdir -p build
+	signoff sim benches/longer.toml calibration --corner slow --samples 3 2>&1 | tee build/calibration-samples.log
+
+# The model's dead-zone sweep at each corner. Each signoff sim empties the run folder of the one
+# before, so every corner's sweep is copied out. A failed corner fails the target at the end.
+DEAD_ZONE_CORNERS := typical slow fast
+DEAD_ZONE_RUNS := build/signoff/turnsense-longer.sim.dead_zones/spec/dead_zones
+dead-zones: all
+	@mkdir -p build
+	rm -f build/dead-zones.log build/dead-zones-*.csv
+	status=0; for corner in $(DEAD_ZONE_CORNERS); do \
+	  signoff sim benches/longer.toml dead_zones --corner $$corner --samples 0 2>&1 | tee -a build/dead-zones.log || status=1; \
+	  cp $(DEAD_ZONE_RUNS)/$$corner/dead_zones.csv build/dead-zones-$$corner.csv || status=1; \
+	done; exit $$status
 
 # datasheet plots from a loop testbench record (by default the one `make run` leaves)
 RECORD ?= build/signoff/turnsense.sim.loop/spec/loop/typical/loop_wave.txt
