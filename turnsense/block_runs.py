@@ -833,6 +833,13 @@ def corner_vdd():
         raise RunError("SIGNOFF_VDD must give the corner's supply") from None
 
 
+def corner_temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise RunError("SIGNOFF_TEMP must give the corner's temperature") from None
+
+
 def environment():
     folder = counts.run_folder()
     header = os.environ.get("SIGNOFF_HEADER")

@@ -1,6 +1,5 @@
 """Calibration testbench: the start-up search on transistors against the model of the same sample."""
 
-import os
 import sys
 
 from turnsense import block_runs, counts, deck, loop_bench, model, post_loop
@@ -69,10 +68,7 @@ def run(folder, header, cells, vdd, temperature):
 def main():
     try:
         folder, header, cells, vdd = block_runs.environment()
-        try:
-            temperature = float(os.environ["SIGNOFF_TEMP"])
-        except (KeyError, ValueError):
-            raise block_runs.RunError("SIGNOFF_TEMP must give the corner's temperature") from None
+        temperature = block_runs.corner_temperature()
         run(folder, header, cells, vdd, temperature)
     except (deck.DeckError, block_runs.RunError, counts.CountError, WaveError, model.ModelError) as error:
         print(f"Error: calibration: {error}", file=sys.stderr)

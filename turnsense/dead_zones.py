@@ -174,10 +174,7 @@ def run(folder, header, cells, vdd, temperature):
 def main():
     try:
         folder, header, cells, vdd = block_runs.environment()
-        try:
-            temperature = float(os.environ["SIGNOFF_TEMP"])
-        except (KeyError, ValueError):
-            raise block_runs.RunError("SIGNOFF_TEMP must give the corner's temperature") from None
+        temperature = block_runs.corner_temperature()
         result = run(folder, header, cells, vdd, temperature)
     except (block_runs.RunError, counts.CountError, model.ModelError, ValueError, OSError) as error:
         print(f"Error: dead zones: {error}", file=sys.stderr)

@@ -6,7 +6,6 @@ because one code moves that count by a sixth of a one, so are the code, the cali
 transistors' code and v2 at each of the six search decisions.
 """
 
-import os
 import sys
 
 import numpy as np
@@ -106,10 +105,7 @@ def figures(folder, header, cells, vdd, temperature):
 def main():
     try:
         folder, header, cells, vdd = block_runs.environment()
-        try:
-            temperature = float(os.environ["SIGNOFF_TEMP"])
-        except (KeyError, ValueError):
-            raise block_runs.RunError("SIGNOFF_TEMP must give the corner's temperature") from None
+        temperature = block_runs.corner_temperature()
         result = figures(folder, header, cells, vdd, temperature)
     except (deck.DeckError, block_runs.RunError, counts.CountError, WaveError, model.ModelError) as error:
         print(f"Error: loop: {error}", file=sys.stderr)

@@ -22,13 +22,6 @@ def seed():
         raise block_runs.RunError(f"SIGNOFF_SEED is not a whole number: '{text}'") from None
 
 
-def temperature():
-    try:
-        return float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise block_runs.RunError("SIGNOFF_TEMP must give the corner's temperature") from None
-
-
 def model_figures(params, sample):
     """Calibration and SNDR of the model, each with its own noise record of the sample's seed.
 
@@ -50,7 +43,7 @@ def main():
         folder, header, cells, vdd = block_runs.environment()
         sample = seed()
         result = block_runs.run(folder, header, cells, vdd)
-        params = model.Parameters.from_figures(result, temperature())
+        params = model.Parameters.from_figures(result, block_runs.corner_temperature())
         result.update(model_figures(params, sample))
     except (block_runs.RunError, counts.CountError, model.ModelError, SndrError) as error:
         print(f"Error: model: {error}", file=sys.stderr)
