@@ -5,7 +5,9 @@ The plan was reviewed before any design work, by readings that each worked concr
 it. Each serious fault below was mended in the plan and is covered by a test or run of the project.
 A second review of the plan added the cases Q1 and Q2. The first whole circuit was then reviewed on
 its landing (C1 to C6), and the plan revised after it was read once more for faults between its
-parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit.
+parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit. The landing with
+every transistor row met and the first integrator drawn was reviewed once more, with the plan for
+the rest (F1 to F5).
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +29,9 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit
        about 20% of parts end outside 200 uV.
      - serious
      - A half-step cell, switched in only while search is high, makes the search round.
-     - loop testbench (offset_uv at every corner). The offset sweep across one step belongs to the
-       logic's self-checking testbench and the model, which are not built yet (listed as pending).
+     - loop testbench (offset_uv at every corner); the model's tests sweep the offset across several
+       steps in both signs, including 100 uV past a level (tests/test_model.py). The logic's
+       self-checking testbench is not built yet (listed as pending).
    * - R3
      - Shorting each Ci to reset the integrator pulls the summing node to 0.6 V and cuts off OTA1's
        PMOS pair at 1.08 V, slow, 0 C.
@@ -43,13 +46,16 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit
      - serious
      - The unity-gain reset stores OTA1's offset, leaving v1(0) near the offset itself. The verify
        ramp is read from one cycle after the reset opens.
-     - loop testbench (v1 at each reset release). The mismatch part needs the model's 40 samples,
-       which are not built yet (listed as pending).
+     - loop testbench (v1 at each reset release); model testbench (v1_release_sigma over 40
+       samples at slow, and the model, which carries v1(0) into every ramp).
    * - R5
      - A 20 um2 PMOS pair gives about 17 uV of flicker noise in band, so SNDR would be near 58 dB.
      - serious
      - OTA1's input devices are about 500 um2 each, with low-gm loads.
-     - model testbench (sndr_db from .noise at each corner), not built yet (listed as pending).
+     - model testbench (sndr_db at each corner from OTA1's noise by .noise: 69.75, 70.28 and
+       68.43 dB at typical, slow and fast, signoff sim on 1f06954), and the planted fault of the
+       input pair drawn at 28 um2 (tests/faults/ota1_small_input_pair.patch), which takes sndr_db
+       to 58.4 to 59.9 dB.
    * - R6
      - DAC levels from divider taps of 5.6 kOhm in series with Cs1 settle to 0.1% in 235 to 315 ns.
      - serious
@@ -86,7 +92,8 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit
      - serious
      - The first integrator gets its own analog configuration with layout, DRC, LVS and the
        extracted testbenches once it is drawn, and the planted layout fault goes there.
-     - not built yet: the layout and that configuration are listed as pending.
+     - signoff run of signoff/int1.toml (DRC, LVS and the int1_alone testbench on the extracted
+       cells); its planted fault, a via left out of the layout script, is caught by LVS.
    * - C1
      - The loop testbench costs about five times its CPU budget: 58 CPU-minutes a corner in CI,
        2830 Newton iterations and 207 rejected time points a cycle over about 570 MOS.
@@ -134,7 +141,9 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit
      - moderate
      - A self-checking testbench of the logic over the whole trim range, and a calibration on
        transistors of three mismatch samples against the model's codes.
-     - not built yet: the logic testbench and the model are listed as pending.
+     - `make calibration-samples` (three samples at slow: the model finds every sample's code on
+       transistors, offsets within 1.8 to 3.9 uV, recorded in the README). The logic's
+       self-checking testbench is not built yet (listed as pending).
    * - C6
      - The largest trim step has 0.5 to 1.2 uV of margin, and a bit drawn as one instance with m
        shares one mismatch draw, which overstates its spread about sixfold.
@@ -149,8 +158,9 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit
        levels) belonged to neither the mismatch work nor the model work.
      - serious
      - The model testbench's block runs list every input of the model.
-     - model testbench: the mismatch-bearing runs, a1, a2 and both DAC levels are built; both
-       integrators' DC gain, OTA1's step response and noise are not yet (listed as pending).
+     - model testbench: every input of the model is printed by the block runs of each corner and
+       sample (a1, a2, both DAC levels, both DC gains, OTA1's step response and noise, the
+       sampling capacitance, the trim weights and half step, and the offsets).
    * - D2
      - A seed is not a sample across separate decks, because the kit draws mismatch in netlist
        order, so a model fed from separate block decks would not describe the part calibrated.
@@ -303,3 +313,60 @@ parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit
        summing nodes (note "Drawn first integrator: bottom-plate coupling into v1(0)").
      - model testbench, v1_release_sigma over 40 samples at slow (signoff sim, first integrator
        extracted: mean -0.313 mV, sigma 0.021 mV); loop testbench at every corner (offset_uv).
+   * - F1
+     - The agreement row cannot see the model's code or its calibrated offset. Without mismatch the
+       last search decision lies 12 to 25 uV from the boundary between codes 31 and 32, so a model
+       error of 20 uV moves the model to code 31 while the +20 mV ones count changes by a sixth of a
+       one. The model carried one v1(0) from a reset with typed edge times.
+     - serious
+     - After its transistor run the loop testbench runs the block runs and the model at its own
+       corner, and prints beside ones20_diff the model's code, the model's calibrated offset at
+       the transistors' code and v2 at each of the six decisions at the transistors' trial codes,
+       referred to the input. The block runs take the reset through the modulator's retiming flop,
+       clocked by phases with the clock generator's edges at the same corner.
+     - loop testbench at every corner (rows agreement, agreement_offset and agreement_decisions);
+       model testbench (v1_release_mv and reset_lead_ns of every run).
+   * - F2
+     - With a 1.5 ns gap after ph2 the retimed reset still switches as ph1's switches start to
+       conduct, which brings back E8.
+     - serious
+     - The clock generator keeps its gaps. The block runs measure the load on each phase in a
+       small-signal run, run the clock generator alone with those loads at the same corner and
+       take their phases' edges and ramps from its second cycle.
+     - model testbench, every corner and sample (gap_after_ph2_ns, gap_after_ph1_ns and
+       reset_lead_ns: 7.19, 7.25 and 6.84 ns at typical, 8.69, 8.75 and 8.15 ns at slow, 7.76, 7.78
+       and 7.46 ns at fast, signoff sim on 1f06954, first integrator extracted).
+   * - F3
+     - No landing can pass CI on a 2-core machine, and the gains, step response and .noise would take
+       a block-run sample past its 8e6 device evaluations.
+     - serious
+     - The step response is read from the DAC step that every run already takes, at time points
+       forced at its samples, so it costs nothing and the samples keep it. The gains, .noise and the
+       sampling capacitance share one small-signal run of about 2000 iterations. The transient runs
+       at reltol=5e-4 as the trim testbench, and the clock generator's run from zero at 1e-3. The
+       loop is unchanged, so the 2-core risk stays open.
+     - rows model_cost and loop_block_run_cost; the counts of every run (7.13e6 to 7.38e6 at the
+       three corners, 7.01e6 to 7.77e6 over 40 samples at slow, signoff sim on 1f06954). The loop's
+       budget is listed as unmet (cpu-budget).
+   * - F4
+     - On the mirrored sc1 the trim testbench read the largest step 4 uV above the mean step, against
+       a window of 2.4 uV, and its own repeatability was 1.8 to 3.7 uV.
+     - serious
+     - The mirrored layout is to be judged with the settled trim testbench, which prints the largest
+       step less the mean step and its repeatability, before the tap is retuned. The 2 uV gap
+       between block runs and trim testbench at fast is found first: the summing nodes' common mode
+       had not settled from the operating point in the block runs (note "model: the block runs read
+       the LSB weight high at fast").
+     - trim testbench (trim_spread_uv against the block runs, row trim_model_spread: 0.16, 0.81 and
+       0.05 uV at typical, slow and fast, signoff sim on 1f06954, unmet at slow after three
+       recorded attempts). The mirrored sc1 and the repeatability rows are later work, listed as
+       pending.
+   * - F5
+     - Mirroring does not bring v1(0) within 0.3 mV at fast, because about -0.19 mV of it is on the
+       schematic too.
+     - moderate
+     - The schematic part is to be found and removed, and a project row holds the systematic v1(0) of
+       the model testbench's nominal runs within 0.3 mV at every corner.
+     - later work, listed as pending. The model testbench prints v1_release_mv at every corner today
+       (-0.54, -0.30 and -1.04 mV at typical, slow and fast, signoff sim on 1f06954, first
+       integrator extracted).
