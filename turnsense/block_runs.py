@@ -1,13 +1,8 @@
-"""Block runs of the model testbench: the figures of one mismatch sample that the model takes.
+"""Block runs of one mismatch sample: the transistor figures that the model takes.
 
-The blocks are wired as the modulator wires them, with bench clocks and controls in place of the
-clock generator and the search logic, and the modulator's own retiming flop in the reset path.
-Every figure of a sample comes from one ngspice session on one netlist, so all of them see the same
-mismatch draws: a transient steps the first integrator one cycle at a time through trim codes, a
-known input, a reset and the DAC while the comparator's offset is searched from bench inputs, and
-small-signal runs at the operating point follow. Two short runs come first: the operating point of
-the same netlist, for the load on each phase, and the clock generator alone with those loads, for
-the phases' edge times at the corner.
+The blocks are wired as the modulator wires them, with bench phases and controls in place of the
+clock generator and the search logic, and the modulator's own retiming flop in the reset path. All
+three ngspice sessions of a sample run the same netlist, so they hold the same mismatch draws.
 """
 
 import math
@@ -27,7 +22,6 @@ DECK_FILE = counts.DECK_FILE
 LOG_FILE = counts.LOG_FILE
 NOISE_FILE = "noise.txt"
 NGSPICE_MINUTES = 30
-BOLTZMANN = 1.380649e-23
 
 PERIOD = 500e-9
 CONTROL_DELAY = 20e-9
@@ -41,7 +35,6 @@ PHASE_RESISTANCE = 1000
 CONTROL_RESISTANCE = 1000
 
 PHASES = ("ph1", "ph1b", "ph1e", "ph2", "ph2b", "ph2e", "strobe")
-ACTIVE_LOW = ("ph1b", "ph2b")
 
 
 @dataclass(frozen=True)
@@ -56,8 +49,8 @@ class Edges:
         return self.fall < self.rise
 
 
-# Phase edges within a cycle that only the load run uses, which needs the phases' levels at time
-# zero and nothing else: ph2 and ph2e span the cycle boundary and are high there.
+# Phase edges within a cycle that only the small-signal runs use, which need the phases' levels at
+# time zero and nothing else: ph2 and ph2e span the cycle boundary and are high there.
 NOMINAL_TIMING = {
     "ph1": Edges(8e-9, 250e-9),
     "ph1b": Edges(250e-9, 8e-9),
