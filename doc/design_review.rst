@@ -324,8 +324,12 @@ the rest (F1 to F5).
        the transistors' code and v2 at each of the six decisions at the transistors' trial codes,
        referred to the input. The block runs take the reset through the modulator's retiming flop,
        clocked by phases with the clock generator's edges at the same corner.
-     - loop testbench at every corner (rows agreement, agreement_offset and agreement_decisions);
-       model testbench (v1_release_mv and reset_lead_ns of every run).
+     - loop testbench at every corner (signoff sim on 1f06954): agreement 0, +1 and 0 ones,
+       agreement_offset 1.6, 2.5 and 0.4 uV, and model code 32 beside the transistors' 32 at
+       typical, slow and fast; agreement_decisions 42.7, 13.6 and 195 uV, unmet at typical and fast
+       because the second integrator's reset leaves part of v2 (note "model: the second
+       integrator's reset keeps part of v2"), listed as pending. Model testbench (v1_release_mv and
+       reset_lead_ns of every run).
    * - F2
      - With a 1.5 ns gap after ph2 the retimed reset still switches as ph1's switches start to
        conduct, which brings back E8.

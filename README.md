@@ -49,21 +49,29 @@ corners at which the row is held.
 | Calibration yield (cal_yield) | 0.975 or more | | 1.000 (40 of 40) | | 0.025 | model | model, 1f06954 |
 | SNDR (sndr) | 68 dB or more | 69.75 dB | 70.28 dB | 68.43 dB | 0.43 dB | model | model, 1f06954 |
 | SNDR, stretch (sndr_stretch) | 74 dB or more | 69.75 dB | 70.28 dB | 68.43 dB | unmet, gates nothing | model | model, 1f06954 |
-| Model against transistors (agreement) | +-3 | AGREE_TYP | AGREE_SLOW | AGREE_FAST | AGREE_MARGIN | model and extracted | loop, 1f06954 |
+| Model against transistors (agreement) | +-3 | 0 | +1 | 0 | 2 | model and transistors | loop, 1f06954 |
 
 Figures in parentheses belong to corners at which the specification does not hold the row. The
 loop testbench found code 32 at every corner. The SNDR's noise part, flicker included, is an
 estimate from .noise, and so is the noise in the calibration yield.
 
+The loop testbench runs the block runs and the model at its own corner after the transistors, and
+the model, from the same reset and on the same input sequence, finds code 32 at every corner, as
+the transistors do. One code moves the +20 mV count by only a sixth of a one, so the project's own
+rows also hold the model's calibrated offset at the transistors' code and v2 at each search
+decision. The decisions miss at typical and fast, because the second integrator's reset leaves
+part of v2 (about 4.5% at fast), which the model does not carry yet (note "model: the second
+integrator's reset keeps part of v2"). It moves the last decision at fast by about 30 uV.
+
 The project's own rows hold what the specification's rows rest on:
 
 | Row | Limit | Typical | Slow | Fast | Testbench, run |
 |---|---|---|---|---|---|
-| Model's offset at the transistors' code less theirs (agreement_offset) | 30 uV or less | OFF_TYP | OFF_SLOW | OFF_FAST | loop, 1f06954 |
-| v2 at the six decisions, model less transistors (agreement_decisions) | 30 uV or less | DEC_TYP | DEC_SLOW | DEC_FAST | loop, 1f06954 |
+| Model's offset at the transistors' code less theirs (agreement_offset) | 30 uV or less | 1.6 uV | 2.5 uV | 0.4 uV | loop, 1f06954 |
+| v2 at the six decisions, model less transistors (agreement_decisions) | 30 uV or less | 42.7 uV, unmet | 13.6 uV | 195 uV, unmet | loop, 1f06954 |
 | Block runs' largest trim step less the trim testbench's (trim_model_spread) | 0.3 uV or less | 0.16 uV | 0.81 uV, unmet | 0.05 uV | trim, 1f06954 |
 | Device evaluations of a model sample (model_cost) | 8e6 or less | 7.38e6 | 7.30e6 | 7.13e6 | model, 1f06954 |
-| Device evaluations of the loop's own block runs (loop_block_run_cost) | 8e6 or less | LBR_TYP | LBR_SLOW | LBR_FAST | loop, 1f06954 |
+| Device evaluations of the loop's own block runs (loop_block_run_cost) | 8e6 or less | 7.38e6 | 7.30e6 | 7.13e6 | loop, 1f06954 |
 
 The calibrated offset is met at every corner since the integrators' reset was retimed to whole
 cycles (design review rows E3 and E8). The residue sits 9 to 44 uV beyond half a step (about

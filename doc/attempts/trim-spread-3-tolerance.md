@@ -16,3 +16,8 @@ left at slow is of the size of both testbenches' numerical error at reltol=5e-4,
 testbench's own is not known yet (its repeatability is later work). The tighter tolerance halves
 the spread but costs 1.4 times the block runs' budget. The row stays open at slow with its best
 figure at the budget, 0.80 uV.
+
+With the phases behind 1 kOhm (note "model: a time step too small at the first phase edge behind
+100 Ohm"), the plan of attempt 2 at reltol=5e-4 reads 248.60, 249.02 and 248.95 uV at typical,
+slow and fast against the trim testbench's 248.76, 248.21 and 248.90 uV: 0.16, 0.81 and 0.05 uV
+apart (signoff sim of the trim testbench on 1f06954, which runs the block runs of its corner).
