@@ -1,9 +1,10 @@
+import os
 from pathlib import Path
 
 import pytest
 
 from turnsense import deck
-from turnsense.deck import DeckError, flatten, printed, write
+from turnsense.deck import DeckError, flatten, printed, run, write
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -109,3 +110,33 @@ def test_name_printed_twice_with_different_values_fails():
 def test_value_that_is_not_finite_fails(value):
     with pytest.raises(DeckError):
         printed(LOG + f"v2_swing_mv = {value}\n", ["v2_swing_mv"])
+
+
+# run, with a stand-in for ngspice that prints a log and exits with a given status
+
+def stand_in(tmp_path, log, status=0):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (tmp_path / "replay.log").write_text(log)
+    ngspice = bin_folder / "ngspice"
+    ngspice.write_text(f"#!/bin/sh\ncat '{tmp_path / 'replay.log'}'\nexit {status}\n")
+    ngspice.chmod(0o755)
+    return f"{bin_folder}{os.pathsep}{os.environ['PATH']}"
+
+
+@pytest.mark.parametrize("log, status, reason", [
+    ("Error: no such vector v1\n", 0, "ngspice reported"),
+    ("Note: Transient op started\n", 0, "transient fallback"),
+    ("x = 1\n", 1, "exited with 1"),
+])
+def test_run_fails_on_a_bad_session(tmp_path, monkeypatch, log, status, reason):
+    monkeypatch.setenv("PATH", stand_in(tmp_path, log, status))
+    with pytest.raises(DeckError, match=reason):
+        run(tmp_path / "run", CASES / "deck_top.sp", "header.spice", "cells.spice", 1)
+
+
+def test_run_returns_the_log_and_writes_the_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", stand_in(tmp_path, "x = 1\n"))
+    assert run(tmp_path / "run", CASES / "deck_top.sp", "header.spice", "cells.spice", 1) == "x = 1\n"
+    text = (tmp_path / "run" / "run.sp").read_text()
+    assert '.include "header.spice"' in text and "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()

@@ -758,17 +758,18 @@ def clock_figures(timing):
 
 # Run
 
-def ngspice(folder, text, init):
-    """One ngspice session in its own folder; its log, checked, and its cost."""
+def ngspice(folder, text, init, minutes=NGSPICE_MINUTES):
+    """One ngspice session in its own folder; its log, checked for errors and the op fallback."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK_FILE).write_text(text)
     (folder / ".spiceinit").write_text(init)
     with open(folder / LOG_FILE, "w") as log:
         try:
             done = subprocess.run(["ngspice", "-b", DECK_FILE], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  timeout=NGSPICE_MINUTES * 60)
+                                  timeout=minutes * 60)
         except subprocess.TimeoutExpired:
-            raise RunError(f"ngspice ran over {NGSPICE_MINUTES} minutes in {folder}") from None
+            raise RunError(f"ngspice ran over {minutes} minutes in {folder}") from None
     text = (folder / LOG_FILE).read_text(errors="replace")
     if done.returncode != 0:
         raise RunError(f"ngspice exited with {done.returncode}, see {folder / LOG_FILE}")

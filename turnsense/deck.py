@@ -2,10 +2,9 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
-from turnsense import block_runs, counts, operating_point
+from turnsense import block_runs, counts
 
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = re.compile(r"\s*\.inc(lude)?\s+(?P<path>\S+)\s*$", re.IGNORECASE)
@@ -54,23 +53,10 @@ def run(folder, source, header, cells, minutes):
     """Run a deck in its folder, one thread, and return ngspice's log once it is checked."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write(folder, source, header, cells)
-    (folder / ".spiceinit").write_text(block_runs.spiceinit())
-    with open(folder / counts.LOG_FILE, "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", counts.DECK_FILE], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise DeckError(f"ngspice ran over {minutes} minutes on {source}") from None
-    text = (folder / counts.LOG_FILE).read_text(errors="replace")
-    if done.returncode != 0:
-        raise DeckError(f"ngspice exited with {done.returncode}, see {folder / counts.LOG_FILE}")
     try:
-        block_runs.check_log(text)
-        operating_point.check(folder)
-    except (block_runs.RunError, operating_point.OperatingPointError) as error:
+        return block_runs.ngspice(folder, write(folder, source, header, cells), block_runs.spiceinit(), minutes)
+    except block_runs.RunError as error:
         raise DeckError(str(error)) from None
-    return text
 
 
 def printed(text, names):

@@ -8,8 +8,6 @@ transistors' code and v2 at each of the six search decisions.
 
 import sys
 
-import numpy as np
-
 from turnsense import block_runs, counts, deck, model, post_loop
 from turnsense.sequence import Clock, Sequence
 from turnsense.ones import count_ones
@@ -62,9 +60,10 @@ def agreement(params, wave, transistors):
     sequence, trials, v2 = search_record(wave)
     window = post_loop.WINDOW
     start = model.start_and_run(params, loop_inputs(sequence, 2 * window))
+    ones20 = count_ones(start.bits, 0, window)
     result = {
-        "model_ones20": count_ones(start.bits, 0, window),
-        "ones20_diff": count_ones(start.bits, 0, window) - transistors["ones20"],
+        "model_ones20": ones20,
+        "ones20_diff": ones20 - transistors["ones20"],
         "model_ones40": count_ones(start.bits, window, window),
         "model_code": start.code,
     }
