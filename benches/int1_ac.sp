@@ -1,10 +1,12 @@
-* turnsense int1_ac: loop gain of the first integrator in each clock phase, with its real loads
+* turnsense int1_ac: loop gain of the first integrator in each clock phase and in the reset's ph2, with its real loads
 
 .include $ROOT/benches/models.spice
 
 .param clock_phase=1
 .param ph1_level='clock_phase == 1 ? vdd : 0'
-.param ph2_level='clock_phase == 2 ? vdd : 0'
+.param ph2_level='clock_phase >= 2 ? vdd : 0'
+* phase 3 is the reset's ph2, where Cs1 closes OTA1 in unity gain while Ci1 stores its offset
+.param reset_level='clock_phase == 3 ? vdd : 0'
 .param probe_v=1 probe_i=0
 
 vsupply vdd 0 {vdd}
@@ -22,9 +24,9 @@ vph2b ph2b 0 {vdd-ph2_level}
 vph2e ph2e 0 {ph2_level}
 vstrobe strobe 0 {ph1_level}
 vy y 0 0
-vshort short 0 0
-vreset int_reset 0 0
-venable dac_enable 0 {vdd}
+vshort short 0 {reset_level}
+vreset int_reset 0 {reset_level}
+venable dac_enable 0 {vdd-reset_level}
 vsearch search 0 0
 vcode0 code0 0 0
 vcode1 code1 0 0
@@ -80,7 +82,7 @@ bhold q 0 i='1m*uramp(v(q)-0.1)'
 
 .control
 set num_threads=1
-foreach phase 1 2
+foreach phase 1 2 3
   alterparam clock_phase=$phase
 
   * voltage injection
