@@ -519,10 +519,10 @@ proc mim {size} {return [list w $size l $size wmax $size lmax $size]}
 set caps [list \
     [list CsA cap_cmim [list C1 cm C2 outp] [mim 11.4]] \
     [list CrA cap_cmim [list C1 rpb C2 rpa] [mim 11.4]] \
-    [list RzA rppd [list R1 o1n R2 za B vss] [list w 1 l 12 bar 0]] \
-    [list CcA cap_cmim [list C1 za C2 outp] [mim 40]] \
-    [list CcB cap_cmim [list C1 zb C2 outn] [mim 40]] \
-    [list RzB rppd [list R1 o1p R2 zb B vss] [list w 1 l 12 bar 0]] \
+    [list RzA rppd [list R1 o1n R2 za B vss] [list w 1 l 14 bar 0]] \
+    [list CcA cap_cmim [list C1 za C2 outp] [mim 43]] \
+    [list CcB cap_cmim [list C1 zb C2 outn] [mim 43]] \
+    [list RzB rppd [list R1 o1p R2 zb B vss] [list w 1 l 14 bar 0]] \
     [list CrB cap_cmim [list C1 rnb C2 rna] [mim 11.4]] \
     [list CsB cap_cmim [list C1 cm C2 outn] [mim 11.4]] \
 ]

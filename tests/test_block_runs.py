@@ -215,7 +215,7 @@ def test_half_step_in_both_signs(half_step):
     ("search_input", 9.99e-3, "end of the search's reach"),
     ("search_input", -9.99e-3, "end of the search's reach"),
     (f"v1_{cycle_plan()[1]['c23_known']}", 0.2, "a1 came out as"),
-    ("step_59", raw_values()["step_0"] + 0.5e-3, "moved v1 by only"),
+    (f"step_{STEP_SAMPLES - 1}", raw_values()["step_0"] + 0.5e-3, "moved v1 by only"),
 ])
 def test_implausible_values(name, value, reason):
     values = raw_values()

@@ -68,8 +68,9 @@ SEARCH_STEPS = 8
 SLOT_START = 300e-9
 SLOT_END = 420e-9
 
-# Step response of v1: samples every 2 ns from the start of ph2 in the DAC step's cycle
-STEP_SAMPLES = 60
+# Step response of v1: samples every 2 ns over the first 200 ns of ph2 in the DAC step's cycle,
+# the whole settling time that the first integrator is allowed
+STEP_SAMPLES = 100
 STEP_SPACING = 2e-9
 # settled: the last 10 ns move v1 by under 0.1% of the step
 SETTLED_SAMPLES = 6

@@ -148,22 +148,22 @@ C {lab_pin.sym} 3220 -430 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 3220 -400 0 1 {name=l84 lab=vdd}
 T {60 uA from the CMFB node, Vdsat 0.14 V for 0.85 V out} 3270 -450 0 0 0.2 0.2 {}
 T {Compensation} 3600 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 -400 0 0 {name=RzA w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3600 -400 0 0 {name=RzA w=1e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -430 0 1 {name=l85 lab=o1n}
 C {lab_pin.sym} 3600 -370 0 1 {name=l86 lab=za}
-T {about 3.1 kOhm, zero near the second pole} 3640 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4000 -400 0 0 {name=RzB w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 3.7 kOhm, zero near the second pole in the unity-gain reset} 3640 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 -400 0 0 {name=RzB w=1e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4000 -430 0 1 {name=l87 lab=o1p}
 C {lab_pin.sym} 4000 -370 0 1 {name=l88 lab=zb}
-T {about 3.1 kOhm, zero near the second pole} 4040 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 -200 0 0 {name=CcA model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {about 3.7 kOhm, zero near the second pole in the unity-gain reset} 4040 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -200 0 0 {name=CcA model=cap_cmim w=43e-6 l=43e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -230 0 1 {name=l89 lab=za}
 C {lab_pin.sym} 3600 -170 0 1 {name=l90 lab=outp}
-T {2.4 pF Miller cap, GBW 60 MHz} 3640 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 -200 0 0 {name=CcB model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {2.8 pF Miller cap, GBW 52 MHz, 55 deg in the unity-gain reset} 3640 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 -200 0 0 {name=CcB model=cap_cmim w=43e-6 l=43e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -230 0 1 {name=l91 lab=zb}
 C {lab_pin.sym} 4000 -170 0 1 {name=l92 lab=outn}
-T {2.4 pF Miller cap, GBW 60 MHz} 4040 -250 0 0 0.2 0.2 {}
+T {2.8 pF Miller cap, GBW 52 MHz, 55 deg in the unity-gain reset} 4040 -250 0 0 0.2 0.2 {}
 T {Switched-capacitor CMFB} 3600 30 0 0 0.2 0.2 {}
 T {The refresh caps sample vocm against vbp in ph1, because at balance the first stage holds cm at vbp.} 3600 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 150 0 0 {name=CsA model=cap_cmim w=11.4e-6 l=11.4e-6 m=1 spiceprefix=X}

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The extracted ota1 held CcA and CcB as cap_cmim of 30 um by 30 um, where the schematic has 40 um by 40 um.
+The extracted ota1 held CcA and CcB as cap_cmim of 30 um by 30 um, where the schematic then had 40 um by 40 um.
 
 ## Cause
 
@@ -10,7 +10,7 @@ The kit's Magic generator for cap_cmim clips w and l to its default wmax and lma
 
 ## Fix
 
-The script passes wmax and lmax equal to the size of each MIM it draws. Cc is one 40 um device, as in the schematic.
+The script passes wmax and lmax equal to the size of each MIM it draws. Cc is one device of the schematic's size.
 
 ## Run
 
