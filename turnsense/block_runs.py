@@ -357,8 +357,10 @@ vsamples samples 0 {pwl([(step_time(steps, timing, sample), "0") for sample in r
 rsamples samples 0 1k
 
 * reltol=5e-4, as in the trim testbench, moved the trim weights by at most 0.2 uV and v1 at the
-* release by 6 uV against 1e-4, at two thirds of the cost.
-.option method=gear reltol=5e-4
+* release by 6 uV against 1e-4, at two thirds of the cost. vntol=1e-5 lets Newton converge on
+* sc1's floating DAC plates near vss at the first phase edges, where some samples stopped with a
+* time step too small, and moved no v1 reading by more than 0.03 uV.
+.option method=gear reltol=5e-4 vntol=1e-5
 """
 
 
