@@ -7,7 +7,7 @@ A second review of the plan added the cases Q1 and Q2. The first whole circuit w
 its landing (C1 to C6), and the plan revised after it was read once more for faults between its
 parts (D1 to D5). The work on corners and mismatch found E1 to E9 in the circuit. The landing with
 every transistor row met and the first integrator drawn was reviewed once more, with the plan for
-the rest (F1 to F5).
+the rest (F1 to F5). A run at the crossings found G1.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +52,8 @@ the rest (F1 to F5).
      - A 20 um2 PMOS pair gives about 17 uV of flicker noise in band, so SNDR would be near 58 dB.
      - serious
      - OTA1's input devices are about 500 um2 each, with low-gm loads.
-     - model testbench (sndr_db at each corner from OTA1's noise by .noise: 69.75, 70.28 and
-       68.43 dB at typical, slow and fast, signoff sim on 1f06954), and the planted fault of the
+     - model testbench (sndr_db at each corner from OTA1's noise by .noise: 69.85, 70.40 and
+       68.60 dB at typical, slow and fast, signoff sim on 4d1eb4f), and the planted fault of the
        input pair drawn at 28 um2 (tests/faults/ota1_small_input_pair.patch), which takes sndr_db
        to 58.4 to 59.9 dB.
    * - R6
@@ -65,7 +65,8 @@ the rest (F1 to F5).
    * - R7
      - The phase margin was to be checked in ph2 only, while ph1 has the higher feedback factor.
      - serious
-     - int1_ac and int2_ac print the worse of the two phases, each with its real loads.
+     - int2_ac prints the worse of the two phases and int1_ac the worst of ph1, ph2 and the reset's
+       ph2, each with its real loads.
      - int1_ac and int2_ac testbenches (pm_deg); the common-mode loop in the startup testbench.
    * - R8
      - Six bits at 250 uV or less cannot span 8 mV in the plain reading.
@@ -308,11 +309,12 @@ the rest (F1 to F5).
      - serious
      - Ci1's output plate rests on vref through the whole reset and joins the output as the reset
        ends, so Ci1 stores the summing node's voltage and the integration starts from the
-       offset's own level. The sigma fell to 0.021 mV. A systematic -0.31 to -1.05 mV remains on
+       offset's own level. The sigma fell to 0.021 mV. A systematic -0.30 to -1.04 mV remains on
        the extracted layout, from unequal wiring capacitance between Cs1's bottom plates and the
        summing nodes (note "Drawn first integrator: bottom-plate coupling into v1(0)").
-     - model testbench, v1_release_sigma over 40 samples at slow (signoff sim, first integrator
-       extracted: mean -0.313 mV, sigma 0.021 mV); loop testbench at every corner (offset_uv).
+     - model testbench, v1_release_sigma over 40 samples at slow (signoff sim on 4d1eb4f, first
+       integrator extracted: mean -0.297 mV, sigma 0.017 mV); loop testbench at every corner
+       (offset_uv).
    * - F1
      - The agreement row cannot see the model's code or its calibrated offset. Without mismatch the
        last search decision lies 12 to 25 uV from the boundary between codes 31 and 32, so a model
@@ -324,9 +326,9 @@ the rest (F1 to F5).
        the transistors' code and v2 at each of the six decisions at the transistors' trial codes,
        referred to the input. The block runs take the reset through the modulator's retiming flop,
        clocked by phases with the clock generator's edges at the same corner.
-     - loop testbench at every corner (signoff sim on 1f06954): agreement 0, +1 and 0 ones,
-       agreement_offset 1.6, 2.5 and 0.4 uV, and model code 32 beside the transistors' 32 at
-       typical, slow and fast; agreement_decisions 42.7, 13.6 and 195 uV, unmet at typical and fast
+     - loop testbench at every corner (signoff sim on 3ba8952): agreement 0, +1 and 0 ones,
+       agreement_offset 1.6, 2.7 and 0.04 uV, and model code 32 beside the transistors' 32 at
+       typical, slow and fast; agreement_decisions 41.4, 14.0 and 194.6 uV, unmet at typical and fast
        because the second integrator's reset leaves part of v2 (note "model: the second
        integrator's reset keeps part of v2"), listed as pending. Model testbench (v1_release_mv and
        reset_lead_ns of every run).
@@ -339,18 +341,18 @@ the rest (F1 to F5).
        take their phases' edges and ramps from its second cycle.
      - model testbench, every corner and sample (gap_after_ph2_ns, gap_after_ph1_ns and
        reset_lead_ns: 7.19, 7.25 and 6.84 ns at typical, 8.69, 8.75 and 8.15 ns at slow, 7.76, 7.78
-       and 7.46 ns at fast, signoff sim on 1f06954, first integrator extracted).
+       and 7.46 ns at fast, signoff sim on 4d1eb4f, first integrator extracted).
    * - F3
      - No landing can pass CI on a 2-core machine, and the gains, step response and .noise would take
        a block-run sample past its 8e6 device evaluations.
      - serious
      - The step response is read from the DAC step that every run already takes, at time points
-       forced at its samples, so it costs nothing and the samples keep it. The gains, .noise and the
+       forced at its samples, so it costs little and the samples keep it. The gains, .noise and the
        sampling capacitance share one small-signal run of about 2000 iterations. The transient runs
        at reltol=5e-4 as the trim testbench, and the clock generator's run from zero at 1e-3. The
        loop is unchanged, so the 2-core risk stays open.
-     - rows model_cost and loop_block_run_cost; the counts of every run (7.13e6 to 7.38e6 at the
-       three corners, 7.01e6 to 7.77e6 over 40 samples at slow, signoff sim on 1f06954). The loop's
+     - rows model_cost and loop_block_run_cost; the counts of every run (7.20e6 to 7.46e6 at the
+       three corners, 7.11e6 to 7.76e6 over 40 samples at slow, signoff sim on 4d1eb4f). The loop's
        budget is listed as unmet (cpu-budget).
    * - F4
      - On the mirrored sc1 the trim testbench read the largest step 4 uV above the mean step, against
@@ -361,9 +363,9 @@ the rest (F1 to F5).
        between block runs and trim testbench at fast is found first: the summing nodes' common mode
        had not settled from the operating point in the block runs (note "model: the block runs read
        the LSB weight high at fast").
-     - trim testbench (trim_spread_uv against the block runs, row trim_model_spread: 0.16, 0.81 and
-       0.05 uV at typical, slow and fast, signoff sim on 1f06954, unmet at slow after three
-       recorded attempts). The mirrored sc1 and the repeatability rows are later work, listed as
+     - trim testbench (trim_spread_uv against the block runs, row trim_model_spread: 0.15, 0.01 and
+       0.45 uV at typical, slow and fast, signoff sim on 4d1eb4f, unmet at fast, with three
+       attempts recorded). The mirrored sc1 and the repeatability rows are later work, listed as
        pending.
    * - F5
      - Mirroring does not bring v1(0) within 0.3 mV at fast, because about -0.19 mV of it is on the
@@ -372,5 +374,10 @@ the rest (F1 to F5).
      - The schematic part is to be found and removed, and a project row holds the systematic v1(0) of
        the model testbench's nominal runs within 0.3 mV at every corner.
      - later work, listed as pending. The model testbench prints v1_release_mv at every corner today
-       (-0.54, -0.30 and -1.04 mV at typical, slow and fast, signoff sim on 1f06954, first
+       (-0.55, -0.30 and -1.04 mV at typical, slow and fast, signoff sim on 4d1eb4f, first
        integrator extracted).
+   * - G1
+     - In the reset's ph2, OTA1 in unity gain through Cs1 had 52.5 deg at ss MOS, bcs passives.
+     - moderate
+     - Cc 2.41 to 2.78 pF, Rz 3.15 to 3.67 kOhm.
+     - int1_ac (pm_deg includes the reset's ph2); crossings run.

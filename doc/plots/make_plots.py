@@ -82,7 +82,7 @@ def main():
     wave = read_wave(args.record, COLUMNS + ("v2",))
     sequence = Sequence(wave, Clock(wave))
     folder = Path(args.folder)
-    source = f"loop testbench, schematic, {args.corner}"
+    source = f"loop testbench, first integrator extracted, {args.corner}"
     calibration_plot(wave, sequence, f"Start-up calibration\n({source})", folder / "calibration.png")
     loop_plot(wave, sequence, f"+20 mV then +40 mV through the shunt\n({source})", folder / "loop.png")
     return 0

@@ -21,8 +21,8 @@ ramps of the integrators with the input shorted. The trimmed offset is the headl
 ## Results
 
 The transistor figures below come from `signoff sim` of each testbench at each corner, one
-testbench at one corner at a time, on the circuit of commit 78cb4fc, which later commits did not
-change (they changed testbenches, the model and documents). ota1 and sc1 are drawn, and every
+testbench at one corner at a time, on the circuit of commit 3ba8952, which later commits did not
+change (they changed the block runs' tolerance and documents). ota1 and sc1 are drawn, and every
 testbench that contains them simulates their extracted netlist (capacitance only). Every other
 block is simulated from its schematic with junction areas and cparasitic wire loads. The model's
 figures come from the model testbench, which feeds the model from block runs on the same
@@ -33,23 +33,23 @@ corners at which the row is held.
 
 | Row | Limit | Typical | Slow | Fast | Margin | Source | Testbench, run |
 |---|---|---|---|---|---|---|---|
-| Offset after calibration (offset_cal) | +-200 uV | 138.8 uV | 133.5 uV | 169.4 uV | 30.6 uV | transistors | loop, 78cb4fc |
-| Ones at +20 mV less the ideal loop (ones20) | +-3 | 0 | (0) | (0) | 3 | transistors | loop, 78cb4fc |
-| Ones at +40 mV less the ideal loop (ones40) | +-5 | 0 | 0 | 0 | 5 | transistors | loop, 78cb4fc |
-| First integrator headroom (int1_headroom) | 150 mV or more | 340.0 mV | 222.8 mV | 350.6 mV | 72.8 mV | transistors | loop, 78cb4fc |
-| Second integrator headroom (int2_headroom) | 150 mV or more | 402.2 mV | 290.8 mV | 394.3 mV | 140.8 mV | transistors | loop, 78cb4fc |
-| Power (power) | 600 uW or less | pending: needs the logic's power (376 uW analog) | (323 uW analog) | (434 uW analog) | | transistors | loop, 78cb4fc |
-| First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 81.0 dB | 78.7 dB | 18.7 dB | transistors | int1_ac, 1b68c50 |
-| First integrator phase margin, worse phase (int1_pm) | 55 deg or more | 74.7 deg | 69.8 deg | 67.2 deg | 12.2 deg | transistors | int1_ac, 1b68c50 |
-| First integrator settling to 0.1% (int1_settle) | 200 ns or less | 100.2 ns | 97.1 ns | 91.5 ns | 99.8 ns | transistors | int1_step, 1f06954 |
-| Second integrator phase margin, worse phase (int2_pm) | 55 deg or more | 72.9 deg | 64.0 deg | 69.7 deg | 9.0 deg | transistors | int2_ac, 1b68c50 |
-| Common-mode error after a supply ramp (startup) | 50 mV or less | 7.06 mV | 11.67 mV | 1.89 mV | 38.3 mV | transistors | startup, 1b68c50 |
-| Largest trim step (trim_step) | 250 uV or less | 248.76 uV | 248.21 uV | 248.90 uV | 1.10 uV | transistors | trim, 1f06954 |
-| Trim span (trim_span) | 8 mV or more | 8.014 mV | 8.007 mV | 8.026 mV | 7 uV | transistors | trim, 1f06954 |
-| Calibration yield (cal_yield) | 0.975 or more | | 1.000 (40 of 40) | | 0.025 | model | model, 1f06954 |
-| SNDR (sndr) | 68 dB or more | 69.75 dB | 70.28 dB | 68.43 dB | 0.43 dB | model | model, 1f06954 |
-| SNDR, stretch (sndr_stretch) | 74 dB or more | 69.75 dB | 70.28 dB | 68.43 dB | unmet, gates nothing | model | model, 1f06954 |
-| Model against transistors (agreement) | +-3 | 0 | +1 | 0 | 2 | model and transistors | loop, 1f06954 |
+| Offset after calibration (offset_cal) | +-200 uV | 139.7 uV | 134.3 uV | 169.9 uV | 30.1 uV | transistors | loop, 3ba8952 |
+| Ones at +20 mV less the ideal loop (ones20) | +-3 | 0 | (0) | (0) | 3 | transistors | loop, 3ba8952 |
+| Ones at +40 mV less the ideal loop (ones40) | +-5 | 0 | 0 | 0 | 5 | transistors | loop, 3ba8952 |
+| First integrator headroom (int1_headroom) | 150 mV or more | 348.0 mV | 223.6 mV | 341.1 mV | 73.6 mV | transistors | loop, 3ba8952 |
+| Second integrator headroom (int2_headroom) | 150 mV or more | 412.4 mV | 288.1 mV | 388.5 mV | 138.1 mV | transistors | loop, 3ba8952 |
+| Power (power) | 600 uW or less | pending: needs the logic's power (376 uW analog) | (323 uW analog) | (434 uW analog) | | transistors | loop, 3ba8952 |
+| First integrator DC gain (int1_gain) | 60 dB or more | 81.6 dB | 81.0 dB | 78.7 dB | 18.7 dB | transistors | int1_ac, 3ba8952 |
+| First integrator phase margin, worst of ph1, ph2 and the reset's ph2 (int1_pm) | 55 deg or more | 78.4 deg | 71.6 deg | 70.5 deg | 15.5 deg | transistors | int1_ac, 3ba8952 |
+| First integrator settling to 0.1% (int1_settle) | 200 ns or less | 131.6 ns | 134.1 ns | 126.4 ns | 65.9 ns | transistors | int1_step, 3ba8952 |
+| Second integrator phase margin, worse of ph1 and ph2 (int2_pm) | 55 deg or more | 72.9 deg | 64.0 deg | 69.7 deg | 9.0 deg | transistors | int2_ac, 3ba8952 |
+| Common-mode error after a supply ramp (startup) | 50 mV or less | 7.06 mV | 11.66 mV | 1.88 mV | 38.3 mV | transistors | startup, 3ba8952 |
+| Largest trim step (trim_step) | 250 uV or less | 248.72 uV | 248.41 uV | 248.72 uV | 1.28 uV | transistors | trim, 4d1eb4f |
+| Trim span (trim_span) | 8 mV or more | 8.015 mV | 8.008 mV | 8.027 mV | 7.9 uV | transistors | trim, 4d1eb4f |
+| Calibration yield (cal_yield) | 0.975 or more | | 1.000 (40 of 40) | | 0.025 | model | model, 4d1eb4f |
+| SNDR (sndr) | 68 dB or more | 69.85 dB | 70.40 dB | 68.60 dB | 0.60 dB | model | model, 4d1eb4f |
+| SNDR, stretch (sndr_stretch) | 74 dB or more | 69.85 dB | 70.40 dB | 68.60 dB | unmet, gates nothing | model | model, 4d1eb4f |
+| Model against transistors (agreement) | +-3 | 0 | +1 | 0 | 2 | model and transistors | loop, 3ba8952 |
 
 Figures in parentheses belong to corners at which the specification does not hold the row. The
 loop testbench found code 32 at every corner. The SNDR's noise part, flicker included, is an
@@ -67,77 +67,83 @@ The project's own rows hold what the specification's rows rest on:
 
 | Row | Limit | Typical | Slow | Fast | Testbench, run |
 |---|---|---|---|---|---|
-| Model's offset at the transistors' code less theirs (agreement_offset) | 30 uV or less | 1.6 uV | 2.5 uV | 0.4 uV | loop, 1f06954 |
-| v2 at the six decisions, model less transistors (agreement_decisions) | 30 uV or less | 42.7 uV, unmet | 13.6 uV | 195 uV, unmet | loop, 1f06954 |
-| Block runs' largest trim step less the trim testbench's (trim_model_spread) | 0.3 uV or less | 0.16 uV | 0.81 uV, unmet | 0.05 uV | trim, 1f06954 |
-| Device evaluations of a model sample (model_cost) | 8e6 or less | 7.38e6 | 7.30e6 | 7.13e6 | model, 1f06954 |
-| Device evaluations of the loop's own block runs (loop_block_run_cost) | 8e6 or less | 7.38e6 | 7.30e6 | 7.13e6 | loop, 1f06954 |
+| Model's offset at the transistors' code less theirs (agreement_offset) | 30 uV or less | 1.6 uV | 2.7 uV | 0.04 uV | loop, 3ba8952 |
+| v2 at the six decisions, model less transistors (agreement_decisions) | 30 uV or less | 41.4 uV, unmet | 14.0 uV | 194.6 uV, unmet | loop, 3ba8952 |
+| Block runs' largest trim step less the trim testbench's (trim_model_spread) | 0.3 uV or less | 0.15 uV | 0.01 uV | 0.45 uV, unmet | trim, 4d1eb4f |
+| Device evaluations of a model sample (model_cost) | 8e6 or less | 7.46e6 | 7.35e6 | 7.20e6 | model, 4d1eb4f |
+| Device evaluations of the loop's own block runs (loop_block_run_cost) | 8e6 or less | 7.49e6 | 7.36e6 | 7.23e6 | loop, 3ba8952 |
 
 The calibrated offset is met at every corner since the integrators' reset was retimed to whole
-cycles (design review rows E3 and E8). The residue sits 9 to 44 uV beyond half a step (about
-125 uV) at every corner, all of the same sign, so the margin is smallest at fast. Since Ci1 stores
+cycles (design review rows E3 and E8). The residue sits 10 to 46 uV beyond half a step (about
+124 uV) at every corner, all of the same sign, so the margin is smallest at fast. Since Ci1 stores
 OTA1's offset through the reset (row E9), v1 100 ns after each of the eight releases lies between
--0.82 and +0.14 mV over the three corners. v1 still falls through the rest of that ph1, and the
+-0.80 and +0.15 mV over the three corners. v1 still falls through the rest of that ph1, and the
 second integrator samples it at the end (-0.63 mV at 240 ns after the first release at typical),
 which is why the block runs read it 200 ns in. The negative part, largest at fast, comes from
 unequal wiring capacitance between Cs1's bottom plates and the two summing nodes in the drawn sc1
 (note "Drawn first integrator: bottom-plate coupling into v1(0)"). A mirrored layout that removes
 it moved the trim step over its limit and was not taken.
 
-The trim rows have the smallest margins, 1.1 uV on the step at fast and 7 uV on the span at slow.
-The trim testbench measures on cycles that have settled after its start, where the earlier one
-read the step up to 1 uV high. The trim unit is 4.4 um, because the kit's MIM edge term, which does
-not follow the cap corner, spread the step of the 2.2 um unit by 0.8% between slow and fast
-(design review row E7). The trim testbench also runs the block runs of its corner, whose largest
-step the model uses. They agree within 0.16 uV at typical and 0.05 uV at fast, but at slow the
-carry from code 15 to 16 reads 0.81 uV higher in the block runs, which three recorded attempts did
-not bring within 0.3 uV (attempts "Trim step of the block runs against the trim testbench", 1 to
-3). The 2.6 uV gap at fast before this change came from the summing nodes' common mode, which had
-not settled from the block runs' operating point (note "model: the block runs read the LSB weight
-high at fast").
+The trim rows have the smallest margins, 1.3 uV on the step at typical and fast and 7.9 uV on the
+span at slow. The trim testbench measures on cycles that have settled after its start, where the
+earlier one read the step up to 1 uV high. The trim unit is 4.4 um, because the kit's MIM edge term,
+which does not follow the cap corner, spread the step of the 2.2 um unit by 0.8% between slow and
+fast (design review row E7). The trim testbench also runs the block runs of its corner, whose
+largest step the model uses. They agree within 0.15 uV at typical and 0.01 uV at slow, but at fast
+the block runs read the carry from code 3 to 4 at 249.16 uV against the testbench's largest step of
+248.72 uV (the carry from 7 to 8), 0.45 uV apart. Three recorded attempts did not bring the gap
+within 0.3 uV at every corner (attempts "Trim step of the block runs against the trim testbench", 1
+to 3), and what is left is of the size of both testbenches' numerical error at reltol=5e-4. An
+earlier 2.6 uV gap at fast came from the summing nodes' common mode, which had not settled from the
+block runs' operating point (note "model: the block runs read the LSB weight high at fast").
 
 The calibration budget's sigmas come from the model testbench's block runs with 40 fixed-seed
-mismatch samples at slow (signoff sim of the model testbench on 1f06954). Every sample reaches its
+mismatch samples at slow (signoff sim of the model testbench on 4d1eb4f). Every sample reaches its
 operating point and runs to its end. The sigmas are sample sigmas, as signoff computes them.
 
 | Block run (40 samples at slow) | Budget (sigma) | Mean | Sigma | Range |
 |---|---|---|---|---|
-| OTA1 input offset (ota1_offset_sigma) | 0.25 mV | 0.026 mV | 0.192 mV | -0.349 to 0.386 mV |
-| v1 at a reset release (v1_release_sigma) | 0.22 mV | -0.298 mV | 0.021 mV | -0.348 to -0.259 mV |
-| Second integrator offset (int2_offset_sigma) | 0.3 mV | -0.054 mV | 0.226 mV | -0.581 to 0.424 mV |
-| Comparator offset (comp_offset_sigma) | 1.5 mV | -0.032 mV | 0.923 mV | -1.62 to 2.09 mV |
-| First integrator offset, raw, before trim | | -30.9 uV | 319 uV | -644 to 602 uV |
-| Calibrated offset (model, cal_offset_uv) | +-200 uV | 13.7 uV | 86.0 uV | -136 to 184 uV |
-| Code found (model) | | 31.7 | 1.4 | 29 to 34 |
-| Largest trim step | | 250.1 uV | 1.19 uV | 248.4 to 252.5 uV |
-| Trim extremes | | +-7.804 mV | 0.004 mV | 7.796 to 7.814 mV |
-| Half step | | -123.8 uV | 0.63 uV | -125.0 to -122.4 uV |
-| SNDR (model, each sample's own noise seed) | | 71.6 dB | 0.91 dB | 69.0 to 73.1 dB |
+| OTA1 input offset (ota1_offset_sigma) | 0.25 mV | 0.044 mV | 0.187 mV | -0.436 to 0.346 mV |
+| v1 at a reset release (v1_release_sigma) | 0.22 mV | -0.297 mV | 0.017 mV | -0.343 to -0.263 mV |
+| Second integrator offset (int2_offset_sigma) | 0.3 mV | -0.057 mV | 0.225 mV | -0.583 to 0.409 mV |
+| Comparator offset (comp_offset_sigma) | 1.5 mV | -0.043 mV | 0.900 mV | -1.62 to 2.09 mV |
+| First integrator offset, raw, before trim | | -56.1 uV | 295 uV | -551 to 717 uV |
+| Calibrated offset (model, cal_offset_uv) | +-200 uV | 31.6 uV | 71.2 uV | -122 to 138 uV |
+| Code found (model) | | 31.9 | 1.2 | 29 to 34 |
+| Largest trim step | | 249.9 uV | 1.13 uV | 248.2 to 252.2 uV |
+| Trim extremes | | +-7.807 mV | 0.004 mV | 7.799 to 7.817 mV |
+| Half step | | -124.0 uV | 0.39 uV | -124.7 to -123.2 uV |
+| SNDR (model, each sample's own noise seed) | | 71.7 dB | 0.91 dB | 69.1 to 73.2 dB |
 
 Before Ci1 stored the offset, v1 at a release followed OTA1's offset and its sigma was 0.50 mV,
 more than twice the budget (attempts "v1 at a reset release", 1 to 3). Under mismatch the largest
-trim step exceeds 250 uV in 18 of the 40 samples, so the step limit holds for the nominal array
+trim step exceeds 250 uV in 16 of the 40 samples, so the step limit holds for the nominal array
 only. Every one of the 40 samples still calibrates to within 200 uV in the model, because the
-search rounds to the nearest level and the largest step is 2.5 uV over at worst.
+search rounds to the nearest level and the largest step is 2.2 uV over at worst.
 
-The plots below come from `make run` (`signoff sim` of the loop testbench at typical) of commit
-a547111, on an earlier circuit, and are drawn by doc/plots/make_plots.py (`make plots`).
+The plots below come from `signoff sim` of the loop testbench at typical on 3ba8952, the record
+that `make run` leaves, and are drawn by doc/plots/make_plots.py (`make plots`). In each reset's
+ph1 OTA1 has no feedback and v1 runs to the rails, and the reset's ph2 brings it back, which makes
+the spikes in the first plot.
 
 ![Start-up calibration: v1 and the trim code](doc/plots/calibration.png)
 
 ![The loop at +20 mV and +40 mV: v1, v2 and the ones density](doc/plots/loop.png)
 
-The worse phase is ph1 for both integrators at every corner. The trim step is the largest of the
-carry steps computed from all six measured bit weights, measured on settled cycles; codes 63 and
-0, measured directly, check the sum of the weights.
+The reset's ph2 is the worst of the first integrator's three configurations at every corner and
+crossing, because Cs1 closes OTA1 in unity gain there (note "ota1: phase margin in the reset's
+integrating phase"). int2_pm covers ph1 and ph2 of the second integrator. The trim step is the
+largest of the carry steps computed from all six measured bit weights, measured on settled cycles;
+codes 63 and 0, measured directly, check the sum of the weights.
 
 sc1 parks its DAC plates (dp and dn) on vss between the phases, as sc2 did before its change (design
-review row E5). The int1_step testbench prints their lowest voltage as dac_plate_min_mv: -189.5,
--171.8 and -212.2 mV at typical, slow and fast (signoff sim of the int1_step testbench on 1f06954,
-first integrator extracted), and -235.1 mV at the worst crossing (ff MOS, wcs passives, signoff sim
-of benches/crossings.toml on the circuit of 78cb4fc). Both plates reach it once, early in the first
-ph1 after the reset opens, and in every other cycle they stay within 21 mV of vss (by-hand runs of
-the same deck), so no junction on them comes near conducting (about -0.3 V).
+review row E5). The int1_step testbench prints their lowest voltage as dac_plate_min_mv: -190.1,
+-171.9 and -213.3 mV at typical, slow and fast (signoff sim of the int1_step testbench on 3ba8952,
+first integrator extracted), and -234.8 mV at the worst crossing (ff MOS, wcs passives, signoff sim
+of benches/crossings.toml on 3ba8952). Both plates reach it once, early in the first ph1 after the
+reset opens, and in every later cycle of the run they stay within 19 mV of vss (by-hand runs of the
+same deck at fast and at that crossing, on 3ba8952), so no junction on them comes near conducting
+(about -0.3 V).
 
 ### The model
 
@@ -154,26 +160,26 @@ summing node (4 k T switched1 / cs1^2), OTA1's thermal floor sampled in the nois
 referred by switched1/cs1. The start-up is the logic's own: 33 cycles of settle, six 18-cycle
 search steps, the verify ramp and the release reset.
 
-| Block-run figure (nominal) | Typical | Slow | Fast |
+| Block-run figure (nominal, model testbench on 4d1eb4f) | Typical | Slow | Fast |
 |---|---|---|---|
 | OTA1 DC gain, OTA2 DC gain | 81.6, 84.5 dB | 81.0, 84.2 dB | 78.6, 80.8 dB |
 | Cs1 and the capacitance switched onto a summing node, a side | 4.03, 5.61 pF | 4.43, 6.13 pF | 3.64, 5.10 pF |
 | OTA1 noise, white and at 1 Hz | 7.12, 1287 nV/sqrt(Hz) | 6.57, 1262 nV/sqrt(Hz) | 8.85, 1416 nV/sqrt(Hz) |
-| Time constant and slew rate of v1 in ph2 | 14.3 ns, 15.7 V/us | 15.4 ns, 22.2 V/us | 12.6 ns, 12.2 V/us |
-| v1 after a reset (200 ns into ph1) | -0.544 mV | -0.296 mV | -1.038 mV |
+| Time constant and slew rate of v1 in ph2 | 19.6 ns, 16.8 V/us | 21.3 ns, 25.1 V/us | 18.2 ns, 13.1 V/us |
+| v1 after a reset (200 ns into ph1) | -0.548 mV | -0.300 mV | -1.044 mV |
 | Gap after ph2 and the reset's lead on ph1 | 7.19, 6.84 ns | 8.69, 8.15 ns | 7.76, 7.46 ns |
-| Code and calibrated offset (model) | 32, 127.6 uV | 32, 124.5 uV | 32, 153.6 uV |
-| SNDR (model) | 69.75 dB | 70.28 dB | 68.43 dB |
+| Code and calibrated offset (model) | 32, 128.9 uV | 32, 125.8 uV | 32, 155.0 uV |
+| SNDR (model) | 69.85 dB | 70.40 dB | 68.60 dB |
 
-From these parameters the noise in the 2 kHz band adds up to 5.3, 5.0 and 6.2 uV at typical, slow
-and fast (kT/C 3.4, 3.1 and 4.0 uV, OTA1 thermal 1.9, 1.6 and 2.5 uV, OTA1 flicker from 30.5 Hz
-3.7, 3.6 and 4.1 uV), which would give 70.4, 71.0 and 69.1 dB. The simulated record comes out
-0.6 to 0.7 dB lower. The SNDR figure is one record of 65,536 decisions after 4096 cycles of the
+From these parameters the noise in the 2 kHz band adds up to 5.2, 4.9 and 6.1 uV at typical, slow
+and fast (kT/C 3.4, 3.1 and 4.0 uV, OTA1 thermal 1.6, 1.4 and 2.1 uV, OTA1 flicker from 30.5 Hz
+3.7, 3.6 and 4.1 uV), which would give 70.6, 71.1 and 69.3 dB. The simulated record comes out
+0.7 dB lower. The SNDR figure is one record of 65,536 decisions after 4096 cycles of the
 tone, a -6 dBFS tone at bin 33 (1007 Hz), and a Blackman-Harris window. The noise and distortion
 are summed over the band from bin 5 (152 Hz) up, outside the tone's main lobe, and scaled by the
 band's bins over those counted, so white noise comes out right. Over the 40 samples at slow, each
 with its own noise seed, the SNDR spreads by 0.9 dB (sigma), which is the scatter of a single
-record. At fast the figure therefore has about 0.4 dB of margin with one seed, and a different
+record. At fast the figure therefore has about 0.6 dB of margin with one seed, and a different
 seed could miss the row. Flicker below the record's first bin is not in the figure. The
 stretch row needs a chopped first integrator or Cs1 near 10 pF.
 
@@ -189,44 +195,50 @@ Two runs too long for CI are make targets, and their results are recorded here, 
 (power-up, search and verify ramp, logic co-simulated), and each sample's own block runs feed the
 model's search without noise. The calibration deck puts the mismatch-bearing blocks first and in
 the block runs' order, so both hold the same draws (checked at seed 1: every device's threshold
-shift and size alike). Run on 2ff0fbe's testbenches, first integrator extracted:
+shift and size alike). Run on 4d1eb4f, first integrator extracted:
 
 | Run | Code, transistors | Offset, transistors | Code, model | Offset, model |
 |---|---|---|---|---|
-| nominal | 32 | 133.5 uV | 32 | 136.0 uV |
-| sample 1 | 33 | -10.9 uV | 33 | -7.6 uV |
-| sample 2 | 33 | -69.3 uV | 33 | -64.5 uV |
-| sample 3 | 33 | 134.0 uV | 33 | 137.2 uV |
+| nominal | 32 | 134.3 uV | 32 | 137.0 uV |
+| sample 1 | 33 | 8.7 uV | 33 | 12.1 uV |
+| sample 2 | 32 | 18.1 uV | 32 | 22.0 uV |
+| sample 3 | 33 | 146.9 uV | 32, unlike the transistors | -96.6 uV (150.3 uV at code 33) |
 
-The model's offsets are the rerun of its block runs on the current block runs (1 kOhm behind the
-phases), on the four recorded waveforms. The model found every sample's code and every trial code
-of its search. Referred to the input, v2 at each decision differs by at most 22 uV. Some decisions
-were close: sample 3's last lay 25 uV from flipping on transistors and 3 uV in the model. Each
-deck run costs 2.2e8 device evaluations (464 MOS), about 21 CPU-minutes.
+The model found the code of the nominal run and of samples 1 and 2, and every trial code of their
+searches. In sample 3 it missed the last decision: on transistors v2 lay 8.3 uV (referred to the
+input) on the side that keeps code 33, and in the model 14.6 uV on the other side. Referred to the
+input, the model's v2 at each decision differs from the transistors' by at most 23 uV over the four
+runs, within the 30 uV of the row agreement_decisions, so a decision that close to its threshold can
+go either way. At the transistors' code the model's offset lies within 3.9 uV of theirs in every
+run. Each deck run costs 2.2e8 to 2.3e8 device evaluations (464 MOS).
 
 `make dead-zones` sweeps the model's DC input in 2 uV steps over +-300 uV about zero and about a
-quarter and a third of the DAC level in both signs, 300,000 cycles an input, at each corner. No
-input range holds the ones density flat (within a count while the ideal loop moves by two) at any
-corner: with OTA1 and OTA2 at 78.6 to 84.5 dB, over OSR^(5/4) (about 67 dB), any dead zone is
-narrower than the 2 uV step. At zero input the density sits 703, 683 and 847 ppm above a half at typical,
-slow and fast, which is the calibrated offset (140, 136 and 169 uV), not a dead zone.
+quarter and a third of the DAC level in both signs, 300,000 cycles an input, at each corner (run
+on 4d1eb4f). No input range holds the ones density flat (within a count while the ideal loop moves
+by two) at any corner: with OTA1 and OTA2 at 78.6 to 84.5 dB, over OSR^(5/4) (about 67 dB), any
+dead zone is narrower than the 2 uV step. At zero input the density sits 710, 687 and 853 ppm
+above a half at typical, slow and fast, which is the calibrated offset (142, 137 and 171 uV), not a
+dead zone.
 
 ### Crossings
 
 Each block's short testbenches were run once at the crossings of the specification's ranges
-(signoff sim of benches/crossings.toml, first integrator extracted, outside CI): int1_ac, int2_ac,
-int1_step and startup on commit 5015f2e, and trim on 1b68c50, before its controls gained their
-1 kOhm source resistance, all with the circuit of 78cb4fc. Every row is met at every crossing.
+(signoff sim of benches/crossings.toml on 3ba8952, first integrator extracted, outside CI): int1_ac,
+int2_ac, int1_step, startup and trim. Every row of the specification is met at every crossing. The
+worst of them for int1_pm is ss MOS with bcs passives, where the reset's ph2 gives 61.4 deg (ph1
+71.1 deg, ph2 84.0 deg). The project's row trim_model_spread, open at the corners, misses at three
+crossings.
 
 | Row | ff, 1.08 V, 105 C | ss, 1.08 V, 105 C | ff, 1.08 V, 0 C | ss MOS, bcs passives | ff MOS, wcs passives |
 |---|---|---|---|---|---|
 | int1_gain | 76.7 dB | 78.3 dB | 80.6 dB | 81.0 dB | 78.7 dB |
-| int1_pm | 66.1 deg | 70.5 deg | 72.5 deg | 61.8 deg | 75.2 deg |
+| int1_pm | 69.5 deg | 74.6 deg | 74.9 deg | 61.4 deg | 79.9 deg |
 | int2_pm | 68.4 deg | 67.9 deg | 72.3 deg | 58.9 deg | 75.3 deg |
-| int1_settle | 93.8 ns | 124.9 ns | 86.1 ns | 64.8 ns | 125.1 ns |
+| int1_settle | 127.0 ns | 161.7 ns | 112.0 ns | 97.9 ns | 161.7 ns |
 | startup | 2.3 mV | 9.5 mV | 4.6 mV | 11.8 mV | 2.0 mV |
-| trim_step | 248.93 uV | 248.22 uV | 248.92 uV | 248.84 uV | 248.40 uV |
-| trim_span | 8.026 mV | 8.004 mV | 8.026 mV | 8.026 mV | 8.007 mV |
+| trim_step | 248.71 uV | 248.53 uV | 248.97 uV | 248.77 uV | 248.39 uV |
+| trim_span | 8.027 mV | 8.004 mV | 8.026 mV | 8.026 mV | 8.008 mV |
+| trim_model_spread (project row) | 0.37 uV, unmet | 0.48 uV, unmet | 0.01 uV | 0.60 uV, unmet | 0.298 uV |
 
 With the earlier trim testbench the step missed at both ff crossings at 1.08 V (250.08 and
 250.47 uV), because it read cycles that had not settled, and with ss MOS and bcs passives it
@@ -251,38 +263,41 @@ again. `make layout-png` draws the picture below.
 ![ota1 (left) and sc1 (right)](doc/layout_int1.png)
 
 `signoff run signoff/int1.toml` passes: both cells are clean in the kit's DRC deck and match their
-schematics in LVS. ota1 covers 59,869 um2 and sc1 70,856 um2, and their wiring adds 2.27 pF and
-1.94 pF, counted over all nets (signoff run of signoff/int1.toml on 78cb4fc). The same run gives the phase margin of the extracted first
-integrator alone, with kit MIMs for the trim array and the second integrator's sampling caps:
+schematics in LVS. ota1 covers 60,886 um2 and sc1 70,856 um2, and their wiring adds 2.27 pF and
+1.94 pF, counted over all nets (signoff run of signoff/int1.toml on 3ba8952). The same run gives
+the phase margin of the extracted first integrator alone, with kit MIMs for the trim array and the
+second integrator's sampling caps:
 
 | Row | Limit | Typical | Slow | Fast | Testbench |
 |---|---|---|---|---|---|
-| Drawn first integrator phase margin, worse phase (int1_pm_drawn) | 55 deg or more | 73.3 deg | 65.6 deg | 67.0 deg | int1_alone |
+| Drawn first integrator phase margin, worse of ph1 and ph2 (int1_pm_drawn) | 55 deg or more | 81.1 deg | 71.8 deg | 76.4 deg | int1_alone |
 
-In the whole modulator's int1_ac testbench at typical (signoff sim), the worse phase margin is 74.6
-deg with ota1 and sc1 extracted and 78.3 deg with their schematics, which no longer hold wire
-loads. The wiring puts 0.19 pF on each first-stage output (o1n, o1p) and 0.21 pF on each OTA
-input, where the schematics had estimated 10 fF and 30 fF. The first layout, with every spine right
-of the rows, had 0.32 pF and 0.23 pF there and gave 68.6 deg.
+In the whole modulator's int1_ac testbench at typical (signoff sim on 3ba8952), the worst of the
+three configurations is 78.4 deg with ota1 and sc1 extracted and 82.2 deg with their schematics,
+which no longer hold wire loads. The wiring puts 0.19 pF on each first-stage output (o1n, o1p) and
+0.21 to 0.22 pF on each OTA input, where the schematics had estimated 10 fF and 30 fF. The first
+layout, with every spine right of the rows, had 0.32 pF and 0.23 pF there and gave 68.6 deg in the
+worse of ph1 and ph2, with the smaller Miller capacitor.
 
 ## CPU time
 
 Every testbench prints ngspice's own counts (`rusage all`) and the MOS count of its netlist, and
-their product as device_evaluations. From the signoff sim runs of the results above:
+their product as device_evaluations. From the signoff sim runs of the results above (loop,
+int1_step, startup, int1_ac and int2_ac on 3ba8952, trim and the model on 4d1eb4f):
 
 | Testbench | Newton iterations | Accepted, rejected points | MOS | Device evaluations | Budget |
 |---|---|---|---|---|---|
-| loop, typical | 1377928 | 262380, 102796 | 464 | 6.39e8 | 1.5e8, unmet |
-| loop, slow | 1385958 | 262004, 108403 | 464 | 6.43e8 | 1.5e8, unmet |
-| loop, fast | 1389356 | 259506, 103204 | 464 | 6.45e8 | 1.5e8, unmet |
-| int1_step | 28155 to 29796 | 6804, 1942 at typical | 428 | 1.21e7 to 1.28e7 | 1.5e7 |
-| trim (its deck) | 32115 to 33218 | 4915, 1769 at typical | 412 | 1.32e7 to 1.37e7 | 1.5e7 |
-| startup | 121521 to 127329 | 22845, 8919 at typical | 432 | 5.25e7 to 5.50e7 | 1.5e7, unmet |
-| int1_ac, int2_ac | 1998 to 2902 | | 296 | 5.9e5 to 8.6e5 | 1.5e7 |
-| block runs of a sample: transient | 18875 to 20643 (40 samples at slow) | 5293, 629 at typical | 328 | | |
-| block runs of a sample: small-signal runs | 1835 to 1989 at the corners | | 328 | | |
+| loop, typical | 1383243 | 263223, 103214 | 464 | 6.42e8 | 1.5e8, unmet |
+| loop, slow | 1385594 | 262109, 108461 | 464 | 6.43e8 | 1.5e8, unmet |
+| loop, fast | 1389246 | 259597, 103267 | 464 | 6.45e8 | 1.5e8, unmet |
+| int1_step | 28163 to 30134 | 6798, 1933 at typical | 428 | 1.21e7 to 1.29e7 | 1.5e7 |
+| trim (its deck) | 31987 to 33513 | 4925, 1783 at typical | 412 | 1.32e7 to 1.38e7 | 1.5e7 |
+| startup | 122241 to 127428 | 23030, 8998 at typical | 432 | 5.28e7 to 5.50e7 | 1.5e7, unmet |
+| int1_ac, int2_ac | 1988 to 4628 | | 296 | 5.9e5 to 1.37e6 | 1.5e7 |
+| block runs of a sample: transient | 19177 to 20635 (40 samples at slow) | 5464, 634 at typical | 328 | | |
+| block runs of a sample: small-signal runs | 1832 to 1988 at the corners | | 328 | | |
 | block runs of a sample: clock generator | 2684 to 2814 at the corners | 511, 158 at typical | 84 | | |
-| block runs of a sample, all three (model) | | | | 7.13e6 to 7.38e6 at the corners, 7.01e6 to 7.77e6 over 40 samples at slow | 8e6 |
+| block runs of a sample, all three (model) | | | | 7.20e6 to 7.46e6 at the corners, 7.11e6 to 7.76e6 over 40 samples at slow | 8e6 |
 
 The loop testbench takes about 65 minutes a corner, one thread each. Where its time points fall,
 and the three attempts to cut them, are recorded in doc/attempts/ (loop-cost-1 to loop-cost-3):
@@ -303,9 +318,11 @@ The block runs of a sample are three ngspice sessions. The small-signal session 
 gains, OTA1's noise, the sampling capacitance and the load on each phase at the operating point.
 The clock generator alone, loaded with those capacitances, gives the phases' edges at the corner.
 The transient then runs 16 cycles at reltol=5e-4, as the trim testbench does, which moved the trim
-weights by at most 0.2 uV and v1 at the release by 6 uV against 1e-4 at two thirds of the cost.
-The step response is read at forced time points of the DAC step that every sample takes anyway,
-so the mismatch samples keep it at no cost.
+weights by at most 0.2 uV and v1 at the release by 6 uV against 1e-4 at two thirds of the cost,
+and at vntol=1e-5, so that Newton converges on sc1's floating DAC plates near vss (note "model: a
+time step too small on a floating DAC plate, Newton's tolerance"). The step response is read at
+forced time points, every 2 ns over the first 200 ns of ph2, in the DAC step that every sample
+takes anyway, so the mismatch samples keep it at little cost.
 
 ## Ports
 
