@@ -36,8 +36,8 @@ extracted:
 | 16 um, 43 um | 141.6, 146.5 ns | 2.63e7, the hold rings as in attempt 1 |
 | 14 um, 46 um | 153.6, 156.5 ns | 1.20e7 |
 
-Of the pairs that leave 5 deg over the limit everywhere, 14 and 43 um has the smallest Cc, and Cc
-sets most of the settling time (12 against 14 um at 43 um moves it by 10 to 14 ns, 43 against
+Of the pairs that leave 5 deg over the limit everywhere, 14 and 43 um has the smallest Cc and the
+shortest Rz at that Cc, and Cc sets most of the settling time (12 against 14 um at 43 um moves it by 10 to 14 ns, 43 against
 46 um by 22 ns).
 
 ## Figure

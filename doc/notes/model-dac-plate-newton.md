@@ -10,8 +10,8 @@ ph2 falling edge (signoff sim of the model testbench at slow, 40 samples, on 3ba
 sc1's DAC plate dn and its top plate float between the phases and are kicked near and below vss
 by the first edges after the operating point, as in the note "model: a time step too small at the
 first phase edge behind 100 Ohm". Near 0 V Newton's voltage tolerance is vntol alone (1 uV by
-default), since reltol times the node voltage vanishes, and with the plate's junctions turning
-on it did not converge at any step. Which sample fails moves with any change of the netlist.
+default), since reltol times the node voltage vanishes, and Newton did not converge there at any
+step. Which sample fails moves with any change of the netlist.
 
 ## Fix
 The block runs' transient sets vntol=1e-5. At 0.3 V and more, reltol=5e-4 already allows 150 uV,
